@@ -1,0 +1,34 @@
+bodpga startup bench
+* ----------------------------------------------------------------------------
+* startup.sp : output common mode from power-up
+* ----------------------------------------------------------------------------
+
+.include design/bodpga.spice
+.include benches/stimulus.inc
+
+.param ramp = 1u
+
+* ----------------------------------------------------------------------------
+* Circuit
+* ----------------------------------------------------------------------------
+Vsup  vdd  0  dc {vdd} pwl(0 0 {ramp} {vdd})
+Vsig  sig  0  dc 0
+xfix  vdd 0 sig inp inn outp outn ibias degen load0 load1 load2 load3 bodpga_fixture
++     code=7 ramp={ramp}
+xdut  vdd 0 inp inn outp outn ibias degen load0 load1 load2 load3 bodpga
+
+.save v(outp) v(outn)
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
+.control
+set wr_singlescale
+set wr_vecnames
+
+tran 2n 12u 0 2n
+let vcm = (v(outp) + v(outn)) / 2
+wrdata startup.dat vcm
+.endc
+
+.end

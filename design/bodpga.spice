@@ -1,0 +1,31 @@
+* ----------------------------------------------------------------------------
+* bodpga.spice : PGA core joining the five blocks
+* ----------------------------------------------------------------------------
+
+.subckt bodpga vdd vss inp inn outp outn ibias degen load0 load1 load2 load3
+
+* ----------------------------------------------------------------------------
+* Blocks
+* ----------------------------------------------------------------------------
+xinput  vdd vss inp inn a_p a_n s_p s_n vbp degen           bodpga_input
+xoutput vdd vss inp inn a_p a_n s_p s_n outp outn pgate     bodpga_output
+xmatrix vdd vss outp outn load0 load1 load2 load3           bodpga_matrix
+xcmfb   vdd vss outp outn vref vbn pgate                    bodpga_cmfb
+xbias   vdd vss ibias vbp vbn vref                          bodpga_bias
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads between blocks
+* ----------------------------------------------------------------------------
+* Estimates for routing between the drawn blocks, dropped once extracted.
+Cw_a_p    a_p    vss 20f
+Cw_a_n    a_n    vss 20f
+Cw_s_p    s_p    vss 20f
+Cw_s_n    s_n    vss 20f
+Cw_outp   outp   vss 40f
+Cw_outn   outn   vss 40f
+Cw_pgate  pgate  vss 20f
+Cw_vbp    vbp    vss 10f
+Cw_vbn    vbn    vss 10f
+Cw_vref   vref   vss 10f
+
+.ends bodpga

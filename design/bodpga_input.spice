@@ -1,0 +1,55 @@
+* ----------------------------------------------------------------------------
+* bodpga_input.spice : gm-boosted input pair with switched degeneration
+* ----------------------------------------------------------------------------
+
+.subckt bodpga_input vdd vss inp inn a_p a_n s_p s_n vbp degen
+
+* ----------------------------------------------------------------------------
+* Input pair M1
+* ----------------------------------------------------------------------------
+* Bulk at vss, so node S follows the input by 1/n and RS is sized for it.
+* Two units per side at 0.5 uA/sq keep M1 in weak inversion for a low VGS.
+XM1p_0 a_p inp s_p vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 as=7.25 ad=7.25 ps=50.58 pd=50.58
+XM1p_1 a_p inp s_p vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 as=7.25 ad=7.25 ps=50.58 pd=50.58
+XM1n_0 a_n inn s_n vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 as=7.25 ad=7.25 ps=50.58 pd=50.58
+XM1n_1 a_n inn s_n vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 as=7.25 ad=7.25 ps=50.58 pd=50.58
+
+* ----------------------------------------------------------------------------
+* IB sources, five 10 uA units per side
+* ----------------------------------------------------------------------------
+* lvt with long L leaves node A above 0.8 V of source-drain room at ss_cold.
+XMBp_0 a_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMBp_1 a_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMBp_2 a_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMBp_3 a_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMBp_4 a_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMBn_0 a_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMBn_1 a_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMBn_2 a_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMBn_3 a_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMBn_4 a_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+
+* ----------------------------------------------------------------------------
+* Degeneration RS in three segments
+* ----------------------------------------------------------------------------
+* Unit segment w=1 l=3.6 is the one resistor of the whole core.
+XRAp   s_p  x_p  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAn   x_n  s_n  vss sky130_fd_pr__res_high_po w=1 l=3.6
+* Middle segment of 4 1/2 units sets the 10 dB step, switch included.
+XRM_0  x_p  m_0  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRM_1  m_0  m_1  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRM_2  m_1  m_2  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRM_3  m_2  m_3  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRM_4  m_3  x_n  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRM_5  m_3  x_n  vss sky130_fd_pr__res_high_po w=1 l=3.6
+
+* ----------------------------------------------------------------------------
+* Degeneration switch
+* ----------------------------------------------------------------------------
+* Wide switch at node S level, about 1% of RS low at tt.
+XMS    x_p  degen_b x_n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* Inverter for the static bit
+XMIn   degen_b degen vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMIp   degen_b degen vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+.ends bodpga_input
