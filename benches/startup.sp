@@ -17,7 +17,7 @@ xfix  vdd 0 sig inp inn outp outn ibias degen load0 load1 load2 load3 bodpga_fix
 +     code=7 ramp={ramp}
 xdut  vdd 0 inp inn outp outn ibias degen load0 load1 load2 load3 bodpga
 
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(xdut.vref)
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -27,8 +27,10 @@ set wr_singlescale
 set wr_vecnames
 
 tran 2n 12u 0 2n
-let vcm = (v(outp) + v(outn)) / 2
-wrdata startup.dat vcm
+* vref is the target of the loop, for a check of the final level
+let vcm  = (v(outp) + v(outn)) / 2
+let vref = v(xdut.vref)
+wrdata startup.dat vcm vref
 .endc
 
 .end

@@ -2,8 +2,8 @@
 * stimulus.inc : input, bias, code pins and loads of the PGA
 * ----------------------------------------------------------------------------
 
-* vin is the differential source voltage. In a transient every level rises
-* with the supply over ramp; elsewhere ramp is the 10 ns edge of the pins.
+* In a transient every level rises with the supply over ramp. Benches
+* without one keep the default, a 10 ns edge on the pins.
 .subckt bodpga_fixture vdd vss vin inp inn outp outn ibias degen load0 load1 load2 load3
 + params: code=7 cload=2p ramp=10n noisy=1
 

@@ -317,13 +317,7 @@ def tone_gain_db(time, vout, vin, f0, t_start):
 # Settling
 # ------------------------------------------------------------------------------
 
-def settle_time(time, v, t0, tolerance, final=None):
-    """Time after t0 at which v last leaves final +- tolerance, in s.
-
-    final defaults to the time average of the last 5% of the record. The
-    result is 0 when v stays in the band from t0 on. The last 5% must lie
-    inside the band, otherwise v did not settle.
-    """
+def _settle_record(time, v, t0, tolerance):
     time      = _scale("time", time)
     v         = _trace("v", v, len(time), real=True)
     t0        = _scalar("t0", t0)
@@ -334,6 +328,31 @@ def settle_time(time, v, t0, tolerance, final=None):
         raise MeasurementError(
             f"t0 = {t0:g} s is outside the record "
             f"({time[0]:g} s to {time[-1]:g} s)")
+    return time, v, t0, tolerance
+
+
+def _last_exit(time, error, t0, tolerance):
+    """Time after t0 at which error last leaves +- tolerance, ending inside."""
+    outside = np.nonzero((time >= t0) & (np.abs(error) > tolerance))[0]
+    if len(outside) == 0:
+        return 0.0
+
+    # The last sample lies in the band, so the step after i re-enters it
+    i        = int(outside[-1])
+    edge     = tolerance if error[i] > 0 else -tolerance
+    fraction = (edge - error[i]) / (error[i + 1] - error[i])
+    crossing = time[i] + fraction * (time[i + 1] - time[i])
+    return float(crossing - t0)
+
+
+def settle_time(time, v, t0, tolerance, final=None):
+    """Time after t0 at which v last leaves final +- tolerance, in s.
+
+    final defaults to the time average of the last 5% of the record. The
+    result is 0 when v stays in the band from t0 on. The last 5% must lie
+    inside the band, otherwise v did not settle.
+    """
+    time, v, t0, tolerance = _settle_record(time, v, t0, tolerance)
 
     tail_start  = time[-1] - SETTLE_TAIL * (time[-1] - time[0])
     tail_time   = np.concatenate(([tail_start], time[time > tail_start]))
@@ -350,16 +369,24 @@ def settle_time(time, v, t0, tolerance, final=None):
             f"{tail_error:.3g} from {final:.6g}, beyond the "
             f"tolerance {tolerance:.3g}")
 
-    outside = np.nonzero((time >= t0) & (np.abs(v - final) > tolerance))[0]
-    if len(outside) == 0:
-        return 0.0
+    return _last_exit(time, v - final, t0, tolerance)
 
-    # The last sample lies in the band, so the step after i re-enters it
-    i        = int(outside[-1])
-    edge     = final + tolerance if v[i] > final else final - tolerance
-    fraction = (edge - v[i]) / (v[i + 1] - v[i])
-    crossing = time[i] + fraction * (time[i + 1] - time[i])
-    return float(crossing - t0)
+
+def settle_to_target(time, v, target, t0, tolerance):
+    """Time after t0 at which v last leaves target +- tolerance, in s.
+
+    target is a trace on the same time points, so a reference that moves
+    with the supply is followed. Returns the time and whether the record
+    ends inside the band. A record that ends outside gives the span from t0
+    to its end, which is a lower bound of the settling time.
+    """
+    time, v, t0, tolerance = _settle_record(time, v, t0, tolerance)
+    target = _trace("target", target, len(time), real=True)
+
+    error = v - target
+    if abs(error[-1]) > tolerance:
+        return float(time[-1] - t0), False
+    return _last_exit(time, error, t0, tolerance), True
 
 
 # ------------------------------------------------------------------------------

@@ -165,10 +165,17 @@ def bench_startup(folder, options):
     ramp_end = options.ramp_end
     if ramp_end is None:
         ramp_end = DEFAULT_RAMP_END
+    vcm  = table.real("vcm")
+    vref = table.real("vref")
     with _about(table.path):
-        settle = measure.settle_time(table.scale, table.real("vcm"),
-                                     ramp_end, STARTUP_BAND)
-    return [("settle_us", settle * 1e6)]
+        settle, settled = measure.settle_to_target(table.scale, vcm, vref,
+                                                   ramp_end, STARTUP_BAND)
+    if not settled:
+        print(f"note: startup: the common mode ends "
+              f"{(vcm[-1] - vref[-1]) * 1e3:.1f} mV from vref, so settle_us "
+              f"is the record after the ramp", file=sys.stderr)
+    return [("settle_us",    settle * 1e6),
+            ("vcm_error_mv", (vcm[-1] - vref[-1]) * 1e3)]
 
 
 BENCHES = {"ac":        bench_ac,

@@ -17,7 +17,7 @@ XM1n_1 a_n inn s_n vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 as=7.25 ad=7.25 ps
 * ----------------------------------------------------------------------------
 * IB sources, five 10 uA units per side
 * ----------------------------------------------------------------------------
-* lvt with long L leaves node A above 0.8 V of source-drain room at ss_cold.
+* lvt units need little VSG, so node A keeps them saturated at ss_cold.
 XMBp_0 a_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMBp_1 a_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMBp_2 a_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58

@@ -59,6 +59,7 @@ XMcn_7   outn inn d_n vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 as=7.25 ad=7.25
 * ----------------------------------------------------------------------------
 * RL, 4.5 units to vdd
 * ----------------------------------------------------------------------------
+* 7 kOhm with Rcm and the sources gives RL,eff near 4.7 kOhm for 2.7 pF.
 XRLp_0   vdd   rlp_0 vss sky130_fd_pr__res_high_po w=1 l=3.6
 XRLp_1   rlp_0 rlp_1 vss sky130_fd_pr__res_high_po w=1 l=3.6
 XRLp_2   rlp_1 rlp_2 vss sky130_fd_pr__res_high_po w=1 l=3.6

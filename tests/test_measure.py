@@ -379,3 +379,42 @@ def test_single_point_is_too_short():
 
 def test_measurement_error_is_a_value_error():
     assert issubclass(MeasurementError, ValueError)
+
+
+# ------------------------------------------------------------------------------
+# Settling to a moving reference
+# ------------------------------------------------------------------------------
+
+def test_settle_to_target_follows_the_reference():
+    time   = np.linspace(0.0, 10.0, 11)
+    target = np.minimum(time, 5.0)
+    v      = target + np.array([0, 0, 0, 0, 0, 0.5, -0.3, 0.05, 0, 0, 0])
+    settle, settled = measure.settle_to_target(time, v, target, 1.0, 0.1)
+    assert settled
+    assert settle == pytest.approx(6.0 + 0.2 / 0.35 * 1.0 - 1.0)
+
+
+def test_settle_to_target_from_above_and_below():
+    time   = np.linspace(0.0, 4.0, 5)
+    target = np.ones(5)
+    above, _ = measure.settle_to_target(time, target + [0, 1, 0.5, 0, 0],
+                                        target, 0.0, 0.25)
+    below, _ = measure.settle_to_target(time, target - [0, 1, 0.5, 0, 0],
+                                        target, 0.0, 0.25)
+    assert above == pytest.approx(2.5)
+    assert below == pytest.approx(2.5)
+
+
+def test_settle_to_target_that_never_settles():
+    time   = np.linspace(0.0, 12.0, 13)
+    target = np.full(13, 0.9)
+    settle, settled = measure.settle_to_target(time, target + 0.38, target,
+                                               1.0, 0.02)
+    assert not settled
+    assert settle == pytest.approx(11.0)
+
+
+def test_settle_to_target_rejects_a_short_reference():
+    with pytest.raises(measure.MeasurementError, match="target"):
+        measure.settle_to_target(np.arange(4.0), np.zeros(4), np.zeros(3),
+                                 0.0, 0.1)

@@ -36,9 +36,9 @@ def bodpga(*arguments, code=None, folder=None):
                           text=True, timeout=60)
 
 
-def figures(result):
+def figures(result, note=False):
     assert result.returncode == 0, result.stderr
-    assert result.stderr == ""
+    assert note or result.stderr == ""
     values = {}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line)
@@ -163,13 +163,14 @@ def test_function_with_too_few_periods_fails():
     (["--ramp-end", "0.5e-6"],   cases.STARTUP_SETTLE_US + 0.5)])
 def test_startup_settling(arguments, expected):
     values = figures(bodpga("startup", "--dir", GOOD, *arguments))
-    assert values == {"settle_us": pytest.approx(expected, rel=1e-6)}
+    assert values == {"settle_us":    pytest.approx(expected, rel=1e-6),
+                      "vcm_error_mv": pytest.approx(0.0, abs=1e-9)}
 
 
 def test_folder_from_environment():
     values = figures(bodpga("startup", folder=GOOD))
-    assert values == {"settle_us": pytest.approx(cases.STARTUP_SETTLE_US,
-                                                 rel=1e-6)}
+    assert values["settle_us"] == pytest.approx(cases.STARTUP_SETTLE_US,
+                                                rel=1e-6)
 
 
 # ------------------------------------------------------------------------------
@@ -200,10 +201,18 @@ def test_short_record_fails():
             "hd3.dat", "5.000 periods of f0, 8 asked")
 
 
-def test_unsettled_startup_fails():
+def test_unsettled_startup_reads_the_whole_record():
+    result = bodpga("startup", "--dir", os.path.join(cases.HERE, "bad_settle"))
+    values = figures(result, note=True)
+    assert values["settle_us"] == pytest.approx(19.0, rel=1e-9)
+    assert values["vcm_error_mv"] == pytest.approx(380.0, rel=1e-9)
+    assert "ends 380.0 mV from vref" in result.stderr
+
+
+def test_startup_without_reference_fails():
     failure(bodpga("startup", "--dir", os.path.join(cases.HERE,
-                                                    "bad_settle")),
-            "startup.dat", "did not settle")
+                                                    "bad_no_vref")),
+            "startup.dat", "vref")
 
 
 def test_noise_on_other_frequencies_fails():

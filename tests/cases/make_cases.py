@@ -197,7 +197,9 @@ def write_good(folder):
         "time", time, [("vout", vout), ("vin", vin)]))
 
     time, vcm = zip(*STARTUP)
-    write(folder, "startup.dat", wrdata_text("time", time, [("vcm", vcm)]))
+    vref = 0.9 * np.minimum(np.array(time) / 1e-6, 1.0)
+    write(folder, "startup.dat", wrdata_text("time", time,
+                                             [("vcm", vcm), ("vref", vref)]))
 
 
 def write_swapped(folder):
@@ -227,8 +229,13 @@ def write_bad(folder):
           loop_text(LOOP_DM, sign=-1))
 
     time = np.linspace(0, 20e-6, 21)
+    vref = 0.9 * np.minimum(time / 1e-6, 1.0)
     write(os.path.join(folder, "bad_settle"), "startup.dat",
-          wrdata_text("time", time, [("vcm", 0.045 * time / 1e-6)]))
+          wrdata_text("time", time, [("vcm", 1.28 * np.minimum(time / 2e-6,
+                                                                1.0)),
+                                     ("vref", vref)]))
+    write(os.path.join(folder, "bad_no_vref"), "startup.dat",
+          wrdata_text("time", time, [("vcm", vref)]))
 
     coarse = sweep(1e4, 1e9, 5)
     fine   = sweep(1e4, 1e9, 10)
