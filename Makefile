@@ -1,13 +1,23 @@
 # ------------------------------------------------------------------------------
-# Makefile : simulation, tests and signoff of the PGA core
+# Makefile : simulation, layout, tests and signoff of the PGA core
 # ------------------------------------------------------------------------------
 
-PYTHON  ?= python3
-CONFIG  := signoff/bodpga.toml
-CORNER  ?= tt
-BENCHES := ac bandwidth noise hd3 stability power function startup offset
+PYTHON     ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+CONFIG     := signoff/bodpga.toml
+CONFIGS    := signoff/bodpga_input.toml signoff/bodpga_output.toml \
+              signoff/bodpga_matrix.toml $(CONFIG)
+CROSSINGS  := sweeps/crossings.toml
+CORNER     ?= tt
+CODE       ?=
+BENCHES    := ac bandwidth noise hd3 stability power function startup offset
+CELLS      := bodpga_input bodpga_output bodpga_matrix
+GDS        := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: sim test pytest signoff setup $(BENCHES)
+# A code list such as CODE=0,7 sweeps the gain codes by hand
+AT := $(if $(CODE),--at code=$(CODE))
+
+.PHONY: sim test pytest signoff setup layout crossings picture $(BENCHES)
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -21,7 +31,7 @@ setup:
 # ------------------------------------------------------------------------------
 
 sim: setup
-	signoff sim $(CONFIG) ac --corner $(CORNER)
+	signoff sim $(CONFIG) ac --corner $(CORNER) $(AT)
 	$(PYTHON) scripts/gain_table.py build/signoff/bodpga.sim.ac/spec/values.csv
 
 test: pytest signoff
@@ -29,12 +39,34 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
-	signoff run $(CONFIG)
+signoff: setup layout
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+layout: $(GDS)
+
+$(GDS) &: layout/bodpga_layout.py
+	$(PYTHON_EXE) layout/bodpga_layout.py build/gds
+
+picture: layout
+	$(PYTHON_EXE) layout/layout_picture.py build/gds doc/layout.png
+
+# ------------------------------------------------------------------------------
+# Crossings of the ranges, outside CI
+# ------------------------------------------------------------------------------
+
+crossings: setup
+	signoff run $(CROSSINGS)
 
 # ------------------------------------------------------------------------------
 # One bench at one corner
 # ------------------------------------------------------------------------------
 
 $(BENCHES): setup
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT)

@@ -37,11 +37,15 @@ def read_code(environ=None):
     text    = environ.get("SIGNOFF_CODE")
     if text is None:
         raise SetupError("SIGNOFF_CODE is not set, the nominal gain needs it")
+    # A sweep by hand (signoff sim --at code=0,7) hands the code as "0.0".
     try:
-        code = int(text.strip())
+        value = float(text.strip())
     except ValueError:
+        value = math.nan
+    if not math.isfinite(value) or value != round(value):
         raise SetupError(
             f"SIGNOFF_CODE = {text!r} is not an integer") from None
+    code = int(value)
     if not LOWEST_CODE <= code <= HIGHEST_CODE:
         raise SetupError(
             f"SIGNOFF_CODE = {code} is outside {LOWEST_CODE} to "

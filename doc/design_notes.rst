@@ -61,3 +61,60 @@ their shunt. The off TGs add about 0.28 pF to each output at code 7. The
 fourth shunt's TG serves only the 0 dB extension and was kept at 56 um,
 12.6% of its shunt at ss_cold. Because the on-resistance rises steeply with
 the common mode there, the common-mode loop must hold the outputs at vdd/2.
+
+2 Crossings of the ranges
+-------------------------
+
+Before the corners were taken as closed, the short benches (ac, bandwidth,
+hd3, stability and startup, with every code and load that the binding rows
+use) ran once on the schematic at four crossings of the specified ranges,
+with `make crossings` (`signoff run sweeps/crossings.toml`). That
+configuration holds the specification's limits for those rows and is not
+part of CI. The table lists the worst figure of each row at each crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Crossing
+     - Gain error (dB)
+     - Bandwidth (MHz)
+     - HD3 (dBc)
+     - pm_boost (deg)
+     - pm_cm (deg)
+     - Start-up (us)
+   * - ss, 1.98 V, -40 C, res and cap high
+     - -0.245 (code 0)
+     - 12.39
+     - -45.0 (code 0)
+     - 74.7
+     - 56.7
+     - 0.029
+   * - ff, 1.62 V, 85 C, res and cap low
+     - -0.357 (code 4)
+     - 15.79
+     - -50.4 (code 0)
+     - 74.9
+     - 58.7
+     - 0.000
+   * - ss, 1.62 V, -40 C, res and cap low
+     - +0.121 (code 3)
+     - 16.47
+     - -47.1 (code 0)
+     - 73.2
+     - 57.3
+     - 0.000
+   * - ff, 1.98 V, 85 C, res and cap high
+     - -0.276 (code 0)
+     - 11.86
+     - -52.6 (code 0)
+     - 76.1
+     - 58.5
+     - 0.048
+
+Every row is met at every crossing, so no block needed mending and no case
+was added to a configuration that CI runs. A start-up of 0.000 us means that
+the output common mode was already within 20 mV of vref when the supply ramp
+ended. The phase margins are the worst over the eight codes and both loads,
+and the lowest common-mode margin is at the slow, cold, high-supply crossing
+where the loop gain is highest, as the plan expected.

@@ -82,9 +82,22 @@ def test_ac_gain_and_error(code, nominal):
     assert values["gain_error_db"] == pytest.approx(gain - nominal, abs=2e-3)
 
 
-@pytest.mark.parametrize("code", ["8", "-2", "3.0", "three", ""])
+@pytest.mark.parametrize("code, nominal", [("3.0", 10.0), ("-1.0", 0.0),
+                                           ("7.0", 20.0)])
+def test_ac_takes_integer_valued_code(code, nominal):
+    values = figures(bodpga("ac", "--dir", GOOD, code=code))
+    assert values["gain_db"] - values["gain_error_db"] \
+        == pytest.approx(nominal, abs=1e-3)
+
+
+@pytest.mark.parametrize("code", ["8", "-2", "8.0", "three", ""])
 def test_ac_with_bad_code_fails(code):
     failure(bodpga("ac", "--dir", GOOD, code=code), "SIGNOFF_CODE")
+
+
+@pytest.mark.parametrize("code", ["2.5", "0.1", "nan", "inf"])
+def test_ac_with_fractional_code_fails(code):
+    failure(bodpga("ac", "--dir", GOOD, code=code), "is not an integer")
 
 
 def test_ac_without_code_fails():
@@ -269,6 +282,9 @@ def test_nominal_gain_steps():
     assert [post.nominal_gain_db(code) for code in (-1, 0, 7)] \
         == [0.0, 2.5, 20.0]
     assert post.read_code({"SIGNOFF_CODE": "5"}) == 5
+    assert post.read_code({"SIGNOFF_CODE": "-1.0"}) == -1
+    with pytest.raises(post.SetupError, match="not an integer"):
+        post.read_code({"SIGNOFF_CODE": "6.5"})
 
 
 def test_figures_print_as_name_and_number():

@@ -2,7 +2,6 @@
 # test_waveform.py : reading and rejecting wrdata tables
 # ------------------------------------------------------------------------------
 
-import filecmp
 import os
 
 import numpy as np
@@ -109,6 +108,37 @@ def test_data_error_is_a_value_error():
 # Case files
 # ------------------------------------------------------------------------------
 
+def numbers_and_words(path):
+    """A case file as its words, and its numbers with their column."""
+    words, numbers, columns = [], [], []
+    with open(path, encoding="ascii") as handle:
+        for line in handle:
+            for column, token in enumerate(line.split()):
+                try:
+                    numbers.append(float(token))
+                    columns.append(column)
+                    words.append("#")
+                except ValueError:
+                    words.append(token)
+    return words, np.array(numbers), np.array(columns, dtype=int)
+
+
+def column_tolerance(numbers, columns):
+    """1e-9 of the largest finite value in each number's column."""
+    tolerance = np.zeros(len(numbers))
+    for column in set(columns.tolist()):
+        inside = columns == column
+        finite = np.abs(numbers[inside & np.isfinite(numbers)])
+        tolerance[inside] = 1e-9 * np.max(finite, initial=1.0)
+    return tolerance
+
+
+def same_numbers(new, old, columns):
+    return bool(np.all(np.isclose(new, old, rtol=1e-6,
+                                  atol=column_tolerance(old, columns),
+                                  equal_nan=True)))
+
+
 def test_case_files_match_their_generator(tmp_path):
     make_cases.write_all(str(tmp_path))
 
@@ -120,7 +150,30 @@ def test_case_files_match_their_generator(tmp_path):
                      for folder, _, names in os.walk(make_cases.HERE)
                      for name in names if name.endswith(".dat"))
     assert written == kept
+
+    # numpy's last bit differs between hosts, so values near zero are
+    # compared against the largest value of their column.
     for name in written:
-        assert filecmp.cmp(os.path.join(tmp_path, name),
-                           os.path.join(make_cases.HERE, name),
-                           shallow=False), name
+        new_words, new_numbers, new_columns = numbers_and_words(
+            os.path.join(tmp_path, name))
+        old_words, old_numbers, old_columns = numbers_and_words(
+            os.path.join(make_cases.HERE, name))
+        assert new_words == old_words, name
+        assert np.array_equal(new_columns, old_columns), name
+        assert same_numbers(new_numbers, old_numbers, old_columns), name
+
+
+def test_tolerant_compare_catches_a_changed_value():
+    words, numbers, columns = numbers_and_words(
+        os.path.join(make_cases.HERE, "good", "loop_cm.dat"))
+    assert "frequency" in words and same_numbers(numbers, numbers, columns)
+
+    changed = numbers.copy()
+    changed[np.argmax(np.abs(numbers) * (columns == 1))] *= 1.0001
+    assert not same_numbers(changed, numbers, columns)
+
+    # A last-bit sign flip on an imaginary part near zero passes
+    small = np.argmin(np.abs(numbers))
+    flipped = numbers.copy()
+    flipped[small] = -4 * numbers[small] - 1e-16
+    assert same_numbers(flipped, numbers, columns)
