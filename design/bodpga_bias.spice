@@ -24,8 +24,10 @@ XCF      vbn   vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * pMOS diode for vbp
 * ----------------------------------------------------------------------------
 XMN1     vbp   ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
-* One 10 uA unit of the IB sources
-XMP0     vbp   vbp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* One 10 uA unit of the IB sources, in the same two 4 um fingers, because
+* a single 8 um finger falls in another W bin of the model and moves IB.
+XMP0_0   vbp   vbp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMP0_1   vbp   vbp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * ----------------------------------------------------------------------------
 * vref divider

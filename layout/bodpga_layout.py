@@ -473,28 +473,32 @@ def draw_input(layout):
     # Input pair M1: ABBA over BAAB
     # --------------------------------------------------------------------------
 
-    width   = mos_width(0.5, 2)
+    # One finger of 12.5 per unit keeps M1 in the model's W bin of Mc,
+    # whose fingers are as wide, so that node d follows node S.
+    finger  = 12.5
+    width   = mos_width(0.5, 1)
     step    = width + 0.6
     left    = -(4 * width + 3 * 0.6) / 2
     y_low   = top + 1.0
-    y_up    = y_low + 6.25 + 2 * 0.51 + 1.3
+    y_up    = y_low + finger + 2 * 0.51 + 1.3
     trunk_x = {"a_p": -5.7, "a_n": 5.7, "s_p": centre[2], "s_n": centre[7]}
 
     # Rows with their strap side and bus levels above the diff, p and n
     # levels swapped between the rows
-    rows = (("ABBA", y_up, "bottom", {"a_p": 5.4, "a_n": 3.8, "s_p": 2.2,
-                                      "s_n": 0.6}),
-            ("BAAB", y_low, "top", {"a_n": 5.4, "a_p": 3.8, "s_n": 2.2,
-                                    "s_p": 0.6}))
+    rows = (("ABBA", y_up, "bottom", {"a_p": 11.0, "a_n": 8.0, "s_p": 4.5,
+                                      "s_n": 1.5}),
+            ("BAAB", y_low, "top", {"a_n": 11.0, "a_p": 8.0, "s_n": 4.5,
+                                    "s_p": 1.5}))
 
     # inp and inn buses in the channel between the two gate straps
-    channel  = y_low + 6.25 + 0.51
+    channel  = y_low + finger + 0.51
     gate_bus = {"A": channel + 0.9, "B": channel + 0.4}
 
     for pattern, y, gate, levels in rows:
         for col, side in enumerate(pattern):
             x    = left + col * step
-            unit = mos(drawing, x, y, "n", 6.25, 0.5, 2, lvt=True, gate=gate)
+            unit = mos(drawing, x, y, "n", finger, 0.5, 1, lvt=True,
+                       gate=gate)
             end  = "p" if side == "A" else "n"
             for k, strip in enumerate(unit.strips):
                 net = ("a_" if k == 1 else "s_") + end
@@ -506,10 +510,12 @@ def draw_input(layout):
             level = gate_bus[side]
             strap = unit.gate_y[1] if gate == "bottom" else unit.gate_y[0]
             box("met1", stub - 0.13, level, stub + 0.13, strap)
+            box("met1", min(stub - 0.13, unit.gate_x[0]), unit.gate_y[0],
+                max(stub + 0.13, unit.gate_x[1]), unit.gate_y[1])
             via1(drawing, stub, level, "y")
 
         # Each bus from its trunk to the far end of the row
-        last = unit.strips[2]
+        last = unit.strips[-1]
         for net, level in levels.items():
             sign = -1 if net.endswith("p") else 1
             x0, x1 = sorted((trunk_x[net] + sign * 0.185,
@@ -524,7 +530,7 @@ def draw_input(layout):
     # Shared implants and p-taps
     # Cover the quad with one nsdm and one lvtn, because the units' own
     # boxes leave gaps under the 0.38 spacing.
-    quad_top = y_up + 6.25
+    quad_top = y_up + finger
     box("nsdm", left - IMPLANT, y_low - IMPLANT, -left + IMPLANT,
         quad_top + IMPLANT)
     box("lvtn", left - LVTN, y_low - LVTN, -left + LVTN, quad_top + LVTN)
