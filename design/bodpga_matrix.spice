@@ -19,18 +19,39 @@ XI3_pmos load3_bar load3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0
 * ----------------------------------------------------------------------------
 * Transmission gates
 * ----------------------------------------------------------------------------
-* At ss_cold the gates rest at 0.81 V, where body effect holds the nMOS
-* about 0.1 V below threshold and turns the pMOS off. Size the nMOS for
-* that corner, and keep the output common mode from rising above vdd/2,
-* since the on-resistance there triples for every 40 mV.
-XT0_nmos tg0p load0     tg0n vss sky130_fd_pr__nfet_01v8 w=64  l=0.15 as=18.56 ad=18.56 ps=128.58 pd=128.58 $ 5 % of shunt at ss_cold
-XT0_pmos tg0p load0_bar tg0n vdd sky130_fd_pr__pfet_01v8 w=16  l=0.15 as=4.64  ad=4.64  ps=32.58  pd=32.58  $ quarter of nMOS, weak at mid-rail
-XT1_nmos tg1p load1     tg1n vss sky130_fd_pr__nfet_01v8 w=88  l=0.15 as=25.52 ad=25.52 ps=176.58 pd=176.58 $ 5 % of shunt at ss_cold
-XT1_pmos tg1p load1_bar tg1n vdd sky130_fd_pr__pfet_01v8 w=22  l=0.15 as=6.38  ad=6.38  ps=44.58  pd=44.58  $ quarter of nMOS, weak at mid-rail
-XT2_nmos tg2p load2     tg2n vss sky130_fd_pr__nfet_01v8 w=116 l=0.15 as=33.64 ad=33.64 ps=232.58 pd=232.58 $ 5 % of shunt at ss_cold
-XT2_pmos tg2p load2_bar tg2n vdd sky130_fd_pr__pfet_01v8 w=29  l=0.15 as=8.41  ad=8.41  ps=58.58  pd=58.58  $ quarter of nMOS, weak at mid-rail
-XT3_nmos tg3p load3     tg3n vss sky130_fd_pr__nfet_01v8 w=56  l=0.15 as=16.24 ad=16.24 ps=112.58 pd=112.58 $ 12.5 % of shunt at ss_cold
-XT3_pmos tg3p load3_bar tg3n vdd sky130_fd_pr__pfet_01v8 w=14  l=0.15 as=4.06  ad=4.06  ps=28.58  pd=28.58  $ quarter of nMOS, weak at mid-rail
+* At ss_cold the TG nodes rest at 0.81 V, where body effect holds a regular
+* nMOS near threshold and turns the pMOS off. An lvt nMOS keeps its overdrive
+* there at a sixth of the width, and every off TG loads the outputs at code 7.
+* Fingers are listed as drawn, so schematic and layout share a model W bin.
+* The output common mode must stay near vdd/2, where the nMOS is sized.
+XT0_nmos_0  tg0p load0     tg0n vss sky130_fd_pr__nfet_01v8_lvt  w=4.25 l=0.35 as=1.2325 ad=1.2325 ps=9.08 pd=9.08 $ finger of 8.5 um, shunt/20 at ss_cold
+XT0_nmos_1  tg0p load0     tg0n vss sky130_fd_pr__nfet_01v8_lvt  w=4.25 l=0.35 as=1.2325 ad=1.2325 ps=9.08 pd=9.08 $ finger of 8.5 um, shunt/20 at ss_cold
+XT0_pmos_0  tg0p load0_bar tg0n vdd sky130_fd_pr__pfet_01v8      w=1.2  l=0.35 as=0.348  ad=0.348  ps=2.98 pd=2.98 $ weak at mid-rail, one per finger
+XT0_pmos_1  tg0p load0_bar tg0n vdd sky130_fd_pr__pfet_01v8      w=1.2  l=0.35 as=0.348  ad=0.348  ps=2.98 pd=2.98 $ weak at mid-rail, one per finger
+XT1_nmos_0  tg1p load1     tg1n vss sky130_fd_pr__nfet_01v8_lvt  w=3.7  l=0.35 as=1.073  ad=1.073  ps=7.98 pd=7.98 $ finger of 11.1 um, shunt/20 at ss_cold
+XT1_nmos_1  tg1p load1     tg1n vss sky130_fd_pr__nfet_01v8_lvt  w=3.7  l=0.35 as=1.073  ad=1.073  ps=7.98 pd=7.98 $ finger of 11.1 um, shunt/20 at ss_cold
+XT1_nmos_2  tg1p load1     tg1n vss sky130_fd_pr__nfet_01v8_lvt  w=3.7  l=0.35 as=1.073  ad=1.073  ps=7.98 pd=7.98 $ finger of 11.1 um, shunt/20 at ss_cold
+XT1_pmos_0  tg1p load1_bar tg1n vdd sky130_fd_pr__pfet_01v8      w=1.2  l=0.35 as=0.348  ad=0.348  ps=2.98 pd=2.98 $ weak at mid-rail, one per finger
+XT1_pmos_1  tg1p load1_bar tg1n vdd sky130_fd_pr__pfet_01v8      w=1.2  l=0.35 as=0.348  ad=0.348  ps=2.98 pd=2.98 $ weak at mid-rail, one per finger
+XT1_pmos_2  tg1p load1_bar tg1n vdd sky130_fd_pr__pfet_01v8      w=1.2  l=0.35 as=0.348  ad=0.348  ps=2.98 pd=2.98 $ weak at mid-rail, one per finger
+XT2_nmos_0  tg2p load2     tg2n vss sky130_fd_pr__nfet_01v8_lvt  w=3.75 l=0.35 as=1.0875 ad=1.0875 ps=8.08 pd=8.08 $ finger of 15 um, shunt/20 at ss_cold
+XT2_nmos_1  tg2p load2     tg2n vss sky130_fd_pr__nfet_01v8_lvt  w=3.75 l=0.35 as=1.0875 ad=1.0875 ps=8.08 pd=8.08 $ finger of 15 um, shunt/20 at ss_cold
+XT2_nmos_2  tg2p load2     tg2n vss sky130_fd_pr__nfet_01v8_lvt  w=3.75 l=0.35 as=1.0875 ad=1.0875 ps=8.08 pd=8.08 $ finger of 15 um, shunt/20 at ss_cold
+XT2_nmos_3  tg2p load2     tg2n vss sky130_fd_pr__nfet_01v8_lvt  w=3.75 l=0.35 as=1.0875 ad=1.0875 ps=8.08 pd=8.08 $ finger of 15 um, shunt/20 at ss_cold
+XT2_pmos_0  tg2p load2_bar tg2n vdd sky130_fd_pr__pfet_01v8      w=1.2  l=0.35 as=0.348  ad=0.348  ps=2.98 pd=2.98 $ weak at mid-rail, one per finger
+XT2_pmos_1  tg2p load2_bar tg2n vdd sky130_fd_pr__pfet_01v8      w=1.2  l=0.35 as=0.348  ad=0.348  ps=2.98 pd=2.98 $ weak at mid-rail, one per finger
+XT2_pmos_2  tg2p load2_bar tg2n vdd sky130_fd_pr__pfet_01v8      w=1.2  l=0.35 as=0.348  ad=0.348  ps=2.98 pd=2.98 $ weak at mid-rail, one per finger
+XT2_pmos_3  tg2p load2_bar tg2n vdd sky130_fd_pr__pfet_01v8      w=1.2  l=0.35 as=0.348  ad=0.348  ps=2.98 pd=2.98 $ weak at mid-rail, one per finger
+XT3_nmos_0  tg3p load3     tg3n vss sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.35 as=1.16   ad=1.16   ps=8.58 pd=8.58 $ finger of 20 um, shunt/20 at ss_cold
+XT3_nmos_1  tg3p load3     tg3n vss sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.35 as=1.16   ad=1.16   ps=8.58 pd=8.58 $ finger of 20 um, shunt/20 at ss_cold
+XT3_nmos_2  tg3p load3     tg3n vss sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.35 as=1.16   ad=1.16   ps=8.58 pd=8.58 $ finger of 20 um, shunt/20 at ss_cold
+XT3_nmos_3  tg3p load3     tg3n vss sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.35 as=1.16   ad=1.16   ps=8.58 pd=8.58 $ finger of 20 um, shunt/20 at ss_cold
+XT3_nmos_4  tg3p load3     tg3n vss sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.35 as=1.16   ad=1.16   ps=8.58 pd=8.58 $ finger of 20 um, shunt/20 at ss_cold
+XT3_pmos_0  tg3p load3_bar tg3n vdd sky130_fd_pr__pfet_01v8      w=1.2  l=0.35 as=0.348  ad=0.348  ps=2.98 pd=2.98 $ weak at mid-rail, one per finger
+XT3_pmos_1  tg3p load3_bar tg3n vdd sky130_fd_pr__pfet_01v8      w=1.2  l=0.35 as=0.348  ad=0.348  ps=2.98 pd=2.98 $ weak at mid-rail, one per finger
+XT3_pmos_2  tg3p load3_bar tg3n vdd sky130_fd_pr__pfet_01v8      w=1.2  l=0.35 as=0.348  ad=0.348  ps=2.98 pd=2.98 $ weak at mid-rail, one per finger
+XT3_pmos_3  tg3p load3_bar tg3n vdd sky130_fd_pr__pfet_01v8      w=1.2  l=0.35 as=0.348  ad=0.348  ps=2.98 pd=2.98 $ weak at mid-rail, one per finger
+XT3_pmos_4  tg3p load3_bar tg3n vdd sky130_fd_pr__pfet_01v8      w=1.2  l=0.35 as=0.348  ad=0.348  ps=2.98 pd=2.98 $ weak at mid-rail, one per finger
 
 * ----------------------------------------------------------------------------
 * Shunt for load0, 27.0 kOhm in 8 2/3 units per half

@@ -158,6 +158,13 @@ def via2(drawing, x, y, along="x"):
                 x + half + 0.065, y + half + 0.065)
 
 
+def li_via1(drawing, x, y):
+    """mcon and via1 stacked on a vertical li strip."""
+    drawing.box("mcon", x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2,
+                y + CONTACT / 2)
+    via1(drawing, x, y, "y")
+
+
 def li_stack(drawing, x0, y0, x1, y1):
     """mcons and met1 over an li box, for a contact row to met1."""
     row_of_cuts(drawing, "mcon", x0, y0, x1, y1, CONTACT, MCON_PITCH)
@@ -191,9 +198,11 @@ class Mos:
         self.box     = box         # diff with implant, for spacing
 
 
-def mos(drawing, x, y, kind, w, l, fingers, lvt=False, gate="top"):
+def mos(drawing, x, y, kind, w, l, fingers, lvt=False, gate="top",
+        metal=True):
     """Multi-finger MOS with diff along x and the gate strap above or
-    below. Strip 0 is at the left; the caller assigns source and drain."""
+    below. Strip 0 is at the left; the caller assigns source and drain.
+    Without metal the strips stop at li, and strip_y is the li extent."""
     pitch  = l + STRIP
     length = fingers * l + (fingers + 1) * STRIP
     drawing.box("diff", x, y, x + length, y + w)
@@ -211,9 +220,11 @@ def mos(drawing, x, y, kind, w, l, fingers, lvt=False, gate="top"):
             ly = licon_y0 + k * LICON_PITCH
             drawing.box("licon", xc - CONTACT / 2, ly, xc + CONTACT / 2,
                         ly + CONTACT)
-        drawing.box("li", xc - CONTACT / 2, li_y0, xc + CONTACT / 2, li_y1)
-        strip_box = li_stack(drawing, xc - CONTACT / 2, li_y0,
-                             xc + CONTACT / 2, li_y1)
+        strip_box = drawing.box("li", xc - CONTACT / 2, li_y0,
+                                xc + CONTACT / 2, li_y1)
+        if metal:
+            strip_box = li_stack(drawing, xc - CONTACT / 2, li_y0,
+                                 xc + CONTACT / 2, li_y1)
         strips.append(snap(xc))
 
     # Gates and strap
@@ -871,11 +882,12 @@ def draw_matrix(layout):
     # One half as node pairs in slot order (o output, t TG node, digits
     # inner nodes), TG fingers, nMOS and pMOS finger widths
     shunts = [
-        ("o0 01 12 23 34 45 56 67 7t 78 8t", 25, 2.56, 0.64),
-        ("o0 01 12 23 34 45 5t 5t",          25, 3.52, 0.88),
-        ("o0 01 12 23 34 34 4t 4t 4t",       29, 4.00, 1.00),
-        ("o0 01 12 23 3t 2t",                25, 2.24, 0.56),
+        ("o0 01 12 23 34 45 56 67 7t 78 8t", 2, 4.25, 1.2),
+        ("o0 01 12 23 34 45 5t 5t",          3, 3.70, 1.2),
+        ("o0 01 12 23 34 34 4t 4t 4t",       4, 3.75, 1.2),
+        ("o0 01 12 23 3t 2t",                5, 4.00, 1.2),
     ]
+    tg_l      = 0.35
     pitch     = 1.4      # resistor slot
     track     = 0.46     # met2 track pitch over a resistor head
     inv_gap   = 0.8      # inverter diff to TG diff
@@ -917,16 +929,20 @@ def draw_matrix(layout):
 
         y_n    = y + tap_rise
         y_p    = y_n + wn + np_gap
-        x_tg   = -mos_width(0.15, fingers) / 2
+        x_tg   = -mos_width(tg_l, fingers) / 2
         x_inv  = x_tg - inv_gap - mos_width(0.15, 1)
         x_gate = x_tg - inv_gap / 2
-        nmos   = mos(drawing, x_tg, y_n, "n", wn, 0.15, fingers, gate="bottom")
-        pmos   = mos(drawing, x_tg, y_p, "p", wp, 0.15, fingers, gate="top")
+        nmos   = mos(drawing, x_tg, y_n, "n", wn, tg_l, fingers, lvt=True,
+                     gate="bottom", metal=False)
+        pmos   = mos(drawing, x_tg, y_p, "p", wp, tg_l, fingers, gate="top",
+                     metal=False)
         ninv   = mos(drawing, x_inv, y_n, "n", 1.0, 0.15, 1, gate="top")
         pinv   = mos(drawing, x_inv, y_p, "p", 2.0, 0.15, 1, gate="bottom")
+        # The strips stay in li, since met1 along every strip doubled the
+        # tg_p to tg_n coupling that an off TG puts on the output.
         for x in nmos.strips:
-            drawing.box("met1", x - half, nmos.strip_y[1], x + half,
-                        pmos.strip_y[0])
+            drawing.box("li", x - CONTACT / 2, nmos.strip_y[1],
+                        x + CONTACT / 2, pmos.strip_y[0])
 
         # TG nodes on two met2 buses, tg_p on the even strips
         bus = {}
@@ -935,7 +951,7 @@ def draw_matrix(layout):
             drawing.box("met2", nmos.strips[0] - half, yb - 0.15,
                         nmos.strips[-1] + half, yb + 0.15)
             for x in nmos.strips[parity::2]:
-                via1(drawing, x, yb, "y")
+                li_via1(drawing, x, yb)
             bus[name] = (yb, nmos.strips[1 - parity::2])
 
         # loadK to the nMOS gate and the inverter input
