@@ -22,7 +22,7 @@ xmatrix  vdd 0 outp outn load0 load1 load2 load3             bodpga_matrix
 xcmfb    vdd 0 outp outn vref vbn pgate_y                    bodpga_cmfb
 xbias    vdd 0 ibias vbp vbn vref                            bodpga_bias
 
-* Estimated wire loads of the core, equal to its own
+* Routing between blocks, as the core estimates it
 Cw_a_p    ax_p     0  20f
 Cw_a_n    ax_n     0  20f
 Cw_s_p    s_p      0  20f

@@ -16,7 +16,8 @@ xbias   vdd vss ibias vbp vbn vref                          bodpga_bias
 * ----------------------------------------------------------------------------
 * Estimated wire loads between blocks
 * ----------------------------------------------------------------------------
-* Estimates for routing between the drawn blocks, dropped once extracted.
+* Routing between blocks, since the top level is not drawn. Wiring inside
+* the three drawn blocks comes from their extracted netlists.
 Cw_a_p    a_p    vss 20f
 Cw_a_n    a_n    vss 20f
 Cw_s_p    s_p    vss 20f
