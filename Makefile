@@ -30,7 +30,7 @@ setup:
 # Main jobs
 # ------------------------------------------------------------------------------
 
-sim: setup
+sim: setup layout
 	signoff sim $(CONFIG) ac --corner $(CORNER) $(AT)
 	$(PYTHON) scripts/gain_table.py build/signoff/bodpga.sim.ac/spec/values.csv
 
@@ -61,12 +61,12 @@ picture: layout
 # Crossings of the ranges, outside CI
 # ------------------------------------------------------------------------------
 
-crossings: setup
+crossings: setup layout
 	signoff run $(CROSSINGS)
 
 # ------------------------------------------------------------------------------
 # One bench at one corner
 # ------------------------------------------------------------------------------
 
-$(BENCHES): setup
+$(BENCHES): setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT)

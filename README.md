@@ -56,50 +56,86 @@ the project's own.
 
 ## 2 Results
 
-The figures below come from the schematic netlists, simulated by
-`signoff run signoff/bodpga.toml` at its five corners (tt, ss_cold, ss_hot,
-ff_cold, ff_hot) with the benches under benches/. No block is drawn yet, so no
-figure comes from an extracted layout, and the model of gain, bandwidth and
-noise does not exist yet.
+The figures below come from one run of `signoff run signoff/bodpga.toml` at
+its five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) with the benches
+under benches/. The input stage, second stage and load matrix are simulated
+from their extracted layouts (capacitance only), and the common-mode loop and
+bias from their schematics, which are not drawn. The wiring between blocks is
+an estimate in design/bodpga.spice, since the top level is not drawn either.
+signoff words these rows "met on the schematic" because two leaves have no
+layout. The model of gain, bandwidth and noise does not exist yet.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Gain error, every code | within 1.0 dB | -0.354 dB | ss_hot, code 4 | met |
-| Gain error, 8 mismatch samples | within 1.0 dB | -0.390 dB | tt, code 4 | met |
-| Bandwidth, 20 dB code, 2 pF | at least 8 MHz | 11.79 MHz | ss_hot | met |
-| Input-referred noise at 2 MHz | at most 40 nV/rtHz | 30.6 nV/rtHz | ss_hot | met |
-| HD3 at 0.6 Vpp, codes 0 and 7 | at most -40 dBc | -45.6 dBc | ss_hot, code 0 | met |
-| Phase margin, gm-boost loops | at least 45 deg | 72.5 deg | ff_cold, 0.7 pF, code 4 | met |
-| Phase margin, common-mode loop | at least 45 deg | 56.4 deg | ff_cold, 2 pF, code 0 | met |
-| Power at tt | at most 1.5 mW | 1.084 mW | tt | met |
-| Function from power-up at tt | within 1.0 dB | -0.238 dB | tt, code 0 | met |
-| Function from power-up | within 1.0 dB | -0.330 dB | ss_hot, code 0 | met |
-| Start-up of the output common mode | at most 10 us | 0.039 us | ss_cold | met |
+| Gain error, every code | within 1.0 dB | +0.269 dB | ff_cold, code 7 | met |
+| Gain error, 8 mismatch samples | within 1.0 dB | -0.257 dB | tt, code 4 | met |
+| Bandwidth, 20 dB code, 2 pF | at least 8 MHz | 12.47 MHz | ss_hot | met |
+| Input-referred noise at 2 MHz | at most 40 nV/rtHz | 30.2 nV/rtHz | ss_hot | met |
+| HD3 at 0.6 Vpp, codes 0 and 7 | at most -40 dBc | -45.8 dBc | ss_hot, code 0 | met |
+| Phase margin, gm-boost loops | at least 45 deg | 72.6 deg | ff_cold, 0.7 pF, code 4 | met |
+| Phase margin, common-mode loop | at least 45 deg | 58.8 deg | ff_cold, 2 pF, code 0 | met |
+| Power at tt | at most 1.5 mW | 1.087 mW | tt | met |
+| Function from power-up at tt | within 1.0 dB | -0.125 dB | tt, code 0 | met |
+| Function from power-up | within 1.0 dB | +0.268 dB | ff_cold, code 7 | met |
+| Start-up of the output common mode | at most 10 us | 0.040 us | ss_cold | met |
 | Model against transistors | within 0.3 dB | none | | pending |
-| Bandwidth (stretch) | at least 12 MHz | 11.79 MHz | ss_hot | missed |
-| Offset sigma (stretch) | at most 5 mV | 3.82 mV | tt, 20 samples | met |
-| Gain error of code -1 (stretch) | within 1.0 dB | -0.300 dB | ss_hot | met |
-| HD3 of code -1 (stretch) | at most -40 dBc | -37.9 dBc | ss_hot | missed |
+| Bandwidth (stretch) | at least 12 MHz | 12.47 MHz | ss_hot | met |
+| Offset sigma (stretch) | at most 5 mV | 2.68 mV | tt, 20 samples | met |
+| Gain error of code -1 (stretch) | within 1.0 dB | -0.160 dB | ff_hot | met |
+| HD3 of code -1 (stretch) | at most -40 dBc | -36.7 dBc | ss_cold | missed |
+
+Each drawn block also has a configuration of its own, signoff/BLOCK.toml,
+which runs both DRC decks (KLayout's and Magic's), LVS against the block's
+schematic and the gain error row at tt, ss_cold and ff_hot with that block
+extracted and the other leaves from their schematics. The table gives the
+result of `signoff run` on each, where every one ended in SIGNOFF PASS.
+
+| Block | Area (um2) | DRC | LVS | Worst gain error, block extracted |
+|---|---|---|---|---|
+| bodpga_input | 1435.9 | clean | match | -0.183 dB, ff_hot, code 4 |
+| bodpga_output | 2117.3 | clean | match | -0.166 dB, ff_hot, code 4 |
+| bodpga_matrix | 2715.8 | clean | match | -0.169 dB, ff_hot, code 4 |
 
 The open items, with their reasons, are listed in signoff/pending.
 
-## 3 Use
+## 3 Layout
+
+layout/bodpga_layout.py draws the input stage, the second stage and the load
+matrix with klayout.db from the kit's layer table, one top cell each named as
+its subcircuit, and writes them to build/gds/. The matching that the gain
+rests on is drawn. The M1 pair is a common-centroid quad with the IB units
+beside it and the RS segments interdigitated between dummies. M6 and M14 of
+both sides share one common-centroid array of units, with the Mc cascodes and
+RL units interdigitated. The two halves of each shunt are interdigitated
+between outp and outn, with the TG and its inverter at the shunt's centre.
+The picture below shows the three blocks from left to right. It is made from
+the built GDS by `make picture` (layout/layout_picture.py) and committed as
+doc/layout.png.
+
+![Drawn input stage, second stage and load matrix](doc/layout.png)
+
+## 4 Use
 
 Two commands are all the set-up on a fresh machine. Each installs numpy and
 pytest where they are missing.
 
     make sim     # ac bench at tt for the eight codes and code -1, with a gain table
-    make test    # pytest, then signoff run signoff/bodpga.toml whole
+    make test    # pytest, the layout, then signoff run on each configuration in signoff/
 
-`make BENCH` runs one bench at one corner (`make hd3 CORNER=ss_cold`).
+`make BENCH` runs one bench at one corner (`make hd3 CORNER=ss_cold`), and
+`CODE=0,7` limits it to some codes. `make layout` builds the GDS, which every
+simulation of the core needs, and `make crossings` runs the short benches at
+the crossings of the ranges (sweeps/crossings.toml, outside CI).
 
-The tools needed are ngspice, Python 3 with numpy, GNU make, the SKY130 PDK
-under $PDK_ROOT and `signoff`, the project's sign-off command. The last line
-of `signoff run` is its verdict, and only SIGNOFF PASS is a sign-off.
-SIGNOFF OPEN means that every failure is listed in signoff/pending.
+The tools needed are ngspice, KLayout with its Python module ($PYTHON_EXE,
+by default /opt/eda/bin/python3), Magic, Python 3 with numpy, GNU make, the
+SKY130 PDK under $PDK_ROOT and `signoff`, the project's sign-off command. The
+last line of `signoff run` is its verdict, and only SIGNOFF PASS is a
+sign-off. SIGNOFF OPEN means that every failure is listed in signoff/pending.
 
-## 4 Documents
+## 5 Documents
 
 doc/design_review.rst keeps the findings of the plan review with the rows
 that cover them, and doc/design_notes.rst the design failures met and their
-fixes.
+fixes, the runs at the crossings of the ranges and the changes made once the
+blocks were drawn.
