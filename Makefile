@@ -10,14 +10,14 @@ CONFIGS    := signoff/bodpga_input.toml signoff/bodpga_output.toml \
 CROSSINGS  := sweeps/crossings.toml
 CORNER     ?= tt
 CODE       ?=
-BENCHES    := ac bandwidth noise hd3 stability power function startup offset
+BENCHES    := ac bandwidth noise hd3 stability power function startup offset model
 CELLS      := bodpga_input bodpga_output bodpga_matrix
 GDS        := $(CELLS:%=build/gds/%.gds)
 
 # A code list such as CODE=0,7 sweeps the gain codes by hand
 AT := $(if $(CODE),--at code=$(CODE))
 
-.PHONY: sim test pytest signoff setup layout crossings picture $(BENCHES)
+.PHONY: sim test pytest signoff tables setup layout crossings curves picture $(BENCHES)
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -45,6 +45,10 @@ signoff: setup layout
 	    signoff run $$config || exit 1; \
 	done
 
+# Datasheet tables from the last run of the core's configuration
+tables:
+	$(PYTHON) scripts/datasheet_tables.py build/signoff/bodpga $(CONFIG)
+
 # ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
@@ -63,6 +67,15 @@ picture: layout
 
 crossings: setup layout
 	signoff run $(CROSSINGS)
+
+# ------------------------------------------------------------------------------
+# Typical curves of the datasheet, outside CI
+# ------------------------------------------------------------------------------
+
+curves: setup layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	signoff run sweeps/curves.toml
+	$(PYTHON) scripts/curves.py build/signoff/curves doc/curves
 
 # ------------------------------------------------------------------------------
 # One bench at one corner

@@ -21,18 +21,8 @@ xoutput  vdd 0 inp inn ax_p ax_n s_p s_n outp outn pgate_x   bodpga_output
 xmatrix  vdd 0 outp outn load0 load1 load2 load3             bodpga_matrix
 xcmfb    vdd 0 outp outn vref vbn pgate_y                    bodpga_cmfb
 xbias    vdd 0 ibias vbp vbn vref                            bodpga_bias
-
 * Routing between blocks, as the core estimates it
-Cw_a_p    ax_p     0  20f
-Cw_a_n    ax_n     0  20f
-Cw_s_p    s_p      0  20f
-Cw_s_n    s_n      0  20f
-Cw_outp   outp     0  40f
-Cw_outn   outn     0  40f
-Cw_pgate  pgate_x  0  20f
-Cw_vbp    vbp      0  10f
-Cw_vbn    vbn      0  10f
-Cw_vref   vref     0  10f
+xwires   0 ax_p ax_n s_p s_n outp outn pgate_x vbp vbn vref  bodpga_wires
 
 * ----------------------------------------------------------------------------
 * Tian probes

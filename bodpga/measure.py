@@ -172,6 +172,28 @@ def input_noise_nv(freq, onoise, h, f0):
     return float(noise / gain * 1e9)
 
 
+def value_at(freq, h, f0):
+    """Complex h at f0, with log magnitude and unwrapped phase interpolated
+    linearly in log frequency."""
+    frequency = _frequency(freq)
+    h         = _trace("h", h, len(frequency))
+    f0        = _tone_frequency(f0)
+    magnitude = _at_log_frequency(frequency, _magnitude_db("h", h), f0)
+    phase     = _at_log_frequency(frequency, np.unwrap(np.angle(h)), f0)
+    return complex(10 ** (magnitude / 20) * np.exp(1j * phase))
+
+
+def shunt_capacitance(freq, z, f0):
+    """Capacitance of the admittance 1/z at f0, in F."""
+    admittance  = 1 / value_at(freq, z, f0)
+    capacitance = admittance.imag / (2 * math.pi * _tone_frequency(f0))
+    if capacitance <= 0:
+        raise MeasurementError(
+            f"the admittance at {f0:g} Hz is not capacitive "
+            f"({admittance:.4g} S)")
+    return capacitance
+
+
 # ------------------------------------------------------------------------------
 # Loop gain
 # ------------------------------------------------------------------------------

@@ -16,8 +16,17 @@ xbias   vdd vss ibias vbp vbn vref                          bodpga_bias
 * ----------------------------------------------------------------------------
 * Estimated wire loads between blocks
 * ----------------------------------------------------------------------------
-* Routing between blocks, since the top level is not drawn. Wiring inside
-* the three drawn blocks comes from their extracted netlists.
+xwires  vss a_p a_n s_p s_n outp outn pgate vbp vbn vref    bodpga_wires
+
+.ends bodpga
+
+* ----------------------------------------------------------------------------
+* Routing between blocks
+* ----------------------------------------------------------------------------
+* The top level is not drawn, so these are estimates. Wiring inside the
+* three drawn blocks comes from their extracted netlists. Benches that
+* join the leaves themselves take the same loads from here.
+.subckt bodpga_wires vss a_p a_n s_p s_n outp outn pgate vbp vbn vref
 Cw_a_p    a_p    vss 20f
 Cw_a_n    a_n    vss 20f
 Cw_s_p    s_p    vss 20f
@@ -28,5 +37,4 @@ Cw_pgate  pgate  vss 20f
 Cw_vbp    vbp    vss 10f
 Cw_vbn    vbn    vss 10f
 Cw_vref   vref   vss 10f
-
-.ends bodpga
+.ends bodpga_wires

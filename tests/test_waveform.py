@@ -148,7 +148,7 @@ def test_case_files_match_their_generator(tmp_path):
     kept    = sorted(os.path.relpath(os.path.join(folder, name),
                                      make_cases.HERE)
                      for folder, _, names in os.walk(make_cases.HERE)
-                     for name in names if name.endswith(".dat"))
+                     for name in names if name.endswith((".dat", ".txt")))
     assert written == kept
 
     # numpy's last bit differs between hosts, so values near zero are

@@ -45,6 +45,27 @@ FUNCTION_START   = 10e-6
 FUNCTION_PERIODS = 5
 FUNCTION_POINTS  = 16        # per period
 
+# Block benches: input stage, copy ratio and output node
+BLOCK_GM      = 0.5e-3       # S
+BLOCK_POLE_HZ = 150e6        # node A
+BLOCK_COPY    = 3.97
+BLOCK_RL      = 4800.0       # ohm
+BLOCK_C_OUT   = 2.3e-12      # F
+
+# Device noise at the output, V/rtHz, with the blocks they add up to
+NOISE_DEVICES = [
+    ("onoise.m.xdut.xinput.xm1p_0.msky130_fd_pr__nfet_01v8_lvt",    3e-9),
+    ("onoise.m.xdut.xinput.xm1p_0.msky130_fd_pr__nfet_01v8_lvt.id", 2.9e-9),
+    ("onoise.m.xdut.xoutput.xm6p_0.msky130_fd_pr__nfet_01v8",       2.4e-9),
+    ("onoise_r.xdut.xoutput.xrlp_0.rbody",                           3.2e-9),
+    ("onoise_r.xdut.xoutput.xrlp_0.rbody_thermal",                   3.2e-9),
+    ("onoise_r.xdut.xmatrix.xr0p_0.rbody",                           1e-10),
+    ("onoise_r.xfix.rbias",                                          2e-12)]
+NOISE_BLOCKS  = {"bodpga_input":  3e-9,
+                 "bodpga_output": 4e-9,
+                 "bodpga_matrix": 1e-10,
+                 "fixture":       2e-12}
+
 # Startup as (time, vcm), settling at 0.9 V with a late dip below the band
 STARTUP = [(0.0,      0.0),
            (0.5e-6,   0.2),
@@ -304,11 +325,64 @@ def write_reader(folder):
                        ("v(x)", np.array([1.8, 1.8, 1.7, 1.6]))]))
 
 
+def block_sweep():
+    return sweep(1e5, 1e9, 20)
+
+
+def noise_printout(devices, total, frequency=TONE_HZ):
+    lines  = [f"frequency = {frequency:.6e}", f"inoise_spectrum = {total / 10:.6e}"]
+    lines += [f"{name} = {value:.6e}" for name, value in devices]
+    lines += [f"onoise_spectrum = {total:.6e}"]
+    return "\n".join(lines) + "\n"
+
+
+def noise_total(blocks):
+    return float(np.sqrt(sum(value ** 2 for value in blocks.values())))
+
+
+def write_blocks(folder):
+    frequency = block_sweep()
+    write(folder, "input.dat", wrdata_text("frequency", frequency, [
+        ("gm", BLOCK_GM / (1 + 1j * frequency / BLOCK_POLE_HZ))]))
+    write(folder, "output.dat", wrdata_text("frequency", frequency, [
+        ("copy", BLOCK_COPY * np.ones_like(frequency) + 0j)]))
+    omega = 2 * np.pi * frequency
+    write(folder, "matrix.dat", wrdata_text("frequency", frequency, [
+        ("z", BLOCK_RL / (1 + 1j * omega * BLOCK_RL * BLOCK_C_OUT))]))
+    write(folder, "noise_devices.txt",
+          noise_printout(NOISE_DEVICES, noise_total(NOISE_BLOCKS)))
+
+
+def write_blocks_bad(folder):
+    total = noise_total(NOISE_BLOCKS)
+    write(os.path.join(folder, "blocks_garbled"), "noise_devices.txt",
+          noise_printout(NOISE_DEVICES, total).replace(
+              "onoise_r.xfix.rbias = ", "onoise_r.xfix.rbias "))
+    write(os.path.join(folder, "blocks_sum"), "noise_devices.txt",
+          noise_printout(NOISE_DEVICES, 2 * total))
+    write(os.path.join(folder, "blocks_instance"), "noise_devices.txt",
+          noise_printout(NOISE_DEVICES + [("onoise_r.xdut.xspare.r0", 1e-12)],
+                         total))
+    write(os.path.join(folder, "blocks_frequency"), "noise_devices.txt",
+          noise_printout(NOISE_DEVICES, total, frequency=1e6))
+    write(os.path.join(folder, "blocks_no_total"), "noise_devices.txt",
+          "\n".join(noise_printout(NOISE_DEVICES, total).splitlines()[:-1])
+          + "\n")
+
+    # The output impedance turns inductive, so it has no capacitance
+    frequency = block_sweep()
+    write(os.path.join(folder, "blocks_inductive"), "matrix.dat",
+          wrdata_text("frequency", frequency, [
+              ("z", BLOCK_RL * (1 + 1j * frequency / 1e7))]))
+
+
 def write_all(folder):
     write_good(os.path.join(folder, "good"))
     write_swapped(os.path.join(folder, "swapped"))
     write_bad(folder)
     write_reader(os.path.join(folder, "reader"))
+    write_blocks(os.path.join(folder, "blocks"))
+    write_blocks_bad(folder)
 
 
 if __name__ == "__main__":

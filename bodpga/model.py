@@ -1,0 +1,163 @@
+# ------------------------------------------------------------------------------
+# model.py : gain, bandwidth and noise from block parameters
+# ------------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass
+
+TONE_HZ    = 2e6
+STEP_DB    = 2.5
+CODES      = tuple(range(8))
+EXTENSION  = -1              # the 0 dB code with every shunt on
+TOP_CODE   = 7               # 20 dB, where bandwidth and noise are set
+LOAD_WORDS = ("0000", "0001", "0011", "0111", "1111")
+
+
+class ModelError(ValueError):
+    """A parameter is missing or out of its physical range."""
+
+
+# ------------------------------------------------------------------------------
+# Gain codes
+# ------------------------------------------------------------------------------
+
+def check_code(code):
+    if code != EXTENSION and code not in CODES:
+        raise ModelError(f"code {code!r} is not one of -1 to 7")
+    return code
+
+
+def degen(code):
+    """The degeneration bit, high for the four lowest codes."""
+    return 1 if check_code(code) <= 3 else 0
+
+
+def load_word(code):
+    """load3..load0 as a string, thermometer coded."""
+    shunts = 4 if check_code(code) == EXTENSION else 3 - code % 4
+    return "0" * (4 - shunts) + "1" * shunts
+
+
+def nominal_gain_db(code):
+    return STEP_DB * (check_code(code) + 1)
+
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Parameters:
+    """One corner's block figures, named as in the gain equation.
+
+    gm      differential transconductance into M6, per degen state (S)
+    f_a     node A pole of that transconductance, per degen state (Hz)
+    n       copy ratio of M6 into the cascoded output branch
+    rl_eff  output resistance of the half circuit, per load word (ohm)
+    c_out   output capacitance with 2 pF, per load word (F)
+    noise   output noise of each block at 2 MHz, 20 dB code (V/rtHz)
+    """
+
+    gm:     dict
+    f_a:    dict
+    n:      float
+    rl_eff: dict
+    c_out:  dict
+    noise:  dict
+
+    def __post_init__(self):
+        for name, table, keys in (("gm",     self.gm,     (0, 1)),
+                                  ("f_a",    self.f_a,    (0, 1)),
+                                  ("rl_eff", self.rl_eff, LOAD_WORDS),
+                                  ("c_out",  self.c_out,  LOAD_WORDS)):
+            for key in keys:
+                if key not in table:
+                    raise ModelError(f"{name} has no value for {key!r}")
+                _positive(f"{name}[{key!r}]", table[key],
+                          zero=name == "c_out", infinite=name == "f_a")
+        _positive("n", self.n)
+        if not self.noise:
+            raise ModelError("noise has no block")
+        for block, value in self.noise.items():
+            _positive(f"noise[{block!r}]", value, zero=True)
+
+
+def _positive(name, value, zero=False, infinite=False):
+    if not isinstance(value, (int, float)) or math.isnan(value) \
+            or (math.isinf(value) and not infinite) \
+            or value < 0 or (value == 0 and not zero):
+        raise ModelError(f"{name} = {value!r} must be a positive number")
+
+
+# ------------------------------------------------------------------------------
+# Gain
+# ------------------------------------------------------------------------------
+
+def transconductance(p, state, f):
+    """Gm(degen, f) = Gm / (1 + j f / f_A)"""
+    return p.gm[state] / (1 + 1j * f / p.f_a[state])
+
+
+def output_impedance(p, word, f):
+    """Z_out(load, f) = RL,eff / (1 + j 2 pi f RL,eff C_out)"""
+    rl = p.rl_eff[word]
+    return rl / (1 + 2j * math.pi * f * rl * p.c_out[word])
+
+
+def gain(p, code, f=TONE_HZ):
+    """Av(code, f) = Gm(degen, f) N Z_out(load, f)"""
+    return (transconductance(p, degen(code), f) * p.n
+            * output_impedance(p, load_word(code), f))
+
+
+def gain_db(p, code, f=TONE_HZ):
+    return 20 * math.log10(abs(gain(p, code, f)))
+
+
+def gain_error_db(p, code):
+    return gain_db(p, code) - nominal_gain_db(code)
+
+
+# ------------------------------------------------------------------------------
+# Bandwidth
+# ------------------------------------------------------------------------------
+
+def bandwidth_hz(p, code=TOP_CODE):
+    """-3 dB frequency of the node A and output poles together.
+
+    With a = 1/f_A^2 and b = 1/f_out^2, (1 + a f^2)(1 + b f^2) = 2 gives
+    a b f^4 + (a + b) f^2 - 1 = 0.
+    """
+    word  = load_word(code)
+    f_out = 1 / (2 * math.pi * p.rl_eff[word] * p.c_out[word]) \
+        if p.c_out[word] > 0 else math.inf
+    a = 1 / p.f_a[degen(code)] ** 2
+    b = 1 / f_out ** 2
+    if a == 0 or b == 0:
+        return min(p.f_a[degen(code)], f_out)
+    square = (-(a + b) + math.sqrt((a + b) ** 2 + 4 * a * b)) / (2 * a * b)
+    return math.sqrt(square)
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+def noise_currents(p):
+    """Each block's output noise as a current at the M6 drains (A/rtHz).
+
+    i_k = v_k / (N |Z_out|) at 2 MHz and the 20 dB code
+    """
+    z = abs(output_impedance(p, load_word(TOP_CODE), TONE_HZ))
+    return {block: v / (p.n * z) for block, v in p.noise.items()}
+
+
+def input_noise_terms(p):
+    """Each block's noise referred to the input, i_k / |Gm| (V/rtHz)."""
+    gm = abs(transconductance(p, degen(TOP_CODE), TONE_HZ))
+    return {block: i / gm for block, i in noise_currents(p).items()}
+
+
+def input_noise(p):
+    """Root sum of the blocks' terms (V/rtHz)."""
+    return math.sqrt(sum(v ** 2 for v in input_noise_terms(p).values()))

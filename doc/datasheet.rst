@@ -1,0 +1,360 @@
+..  ----------------------------------------------------------------------------
+..  datasheet.rst : bodpga programmable gain amplifier datasheet
+..  ----------------------------------------------------------------------------
+
+bodpga datasheet
+================
+
+1 Description
+-------------
+
+bodpga is a pseudo-differential programmable gain amplifier for the I or Q
+baseband of a low-IF Bluetooth Low Energy receiver on SKY130. It takes the
+2 MHz IF from the channel filter at 0.9 V common mode and drives a sampling
+ADC of 0.7 to 2 pF per output. Eight codes give 2.5 to 20 dB in 2.5 dB
+steps from 1.62 to 1.98 V and -40 to 85 C, and a ninth code gives 0 dB.
+
+The gain is a ratio of resistors and device counts. The input devices M1
+carry a fixed current, so their sources follow the input and the whole
+current of the degeneration resistor RS flows in the boost devices M6. The
+gm-boost loop through node A makes the input transconductance nearly
+1/(n RS/2), where 1/n is the source follower's factor. M14 copies M6 N = 4
+times into the output branch, and an lvt cascode with its gate on the same
+side's input holds M14's drain at M6's drain voltage at every corner. The
+differential gain is
+
+.. code-block:: text
+
+   Av = N (RL || RLd/2) / (n RS/2)
+
+where RL is the load to vdd and RLd the switched shunt between the outputs.
+The degeneration bit selects one of two RS values for the 10 dB step, and
+the thermometer-coded load word adds shunts for the 2.5 dB steps. A
+five-transistor OTA holds the output common mode at vdd/2 through the
+output current sources. The block diagram shows the five blocks.
+
+.. code-block:: text
+
+                 vdd           ibias (10 uA in)
+                  |                 |
+            +-----------+     +-----------+   vref = vdd/2
+   degen -->|   input   |<----|   bias    |------------------+
+   inp --+->|   stage   | vbp +-----------+ vbn              |
+   inn -+|->| M1, IB, RS|           |                        v
+        ||  +-----------+           |                 +-------------+
+        ||     a  | ^ s             |        pgate    |    cmfb     |
+        ||        v |               |     +-----------| 5T OTA, Rcm |
+        ||  +-----------------+     |     |           +-------------+
+        |+->|  second stage   |<----+-----+              ^       ^
+        +-->| M6:M14 1:4, Mc, |------ outp --------------+-------|----> ADC
+            | RL, pMOS sources|------ outn ----------------------+----> ADC
+            +-----------------+       |        |
+                               +-----------------+
+   load[3:0] ----------------->|  load matrix    |
+                               +-----------------+
+
+2 Pins
+------
+
+The core is the subcircuit bodpga in design/bodpga.spice. The table lists
+its pins in the order of the subcircuit.
+
+======  =========  ==============================  ==========================
+Pin     Direction  Level                           Function
+======  =========  ==============================  ==========================
+vdd     supply     1.62 to 1.98 V                  supply
+vss     ground     0 V                             ground and substrate
+inp     input      0.9 V common mode, 1 kOhm each  non-inverting input
+inn     input      0.9 V common mode, 1 kOhm each  inverting input
+outp    output     vdd/2, 0.7 to 2 pF              output to the ADC
+outn    output     vdd/2, 0.7 to 2 pF              output to the ADC
+ibias   input      10 uA into the pin              reference current
+degen   input      0 or vdd, static                degeneration bit
+load0   input      0 or vdd, static                first shunt
+load1   input      0 or vdd, static                second shunt
+load2   input      0 or vdd, static                third shunt
+load3   input      0 or vdd, static                fourth shunt
+======  =========  ==============================  ==========================
+
+The gain pins are static. Each drives an inverter inside its block, so no
+level shifter or decoder is needed.
+
+3 Gain codes
+------------
+
+Code k has the nominal gain 2.5 (k + 1) dB. The table gives the pin
+settings of each code with its gain at 2 MHz at tt from the transistors
+and from the model, and the largest gain error over the five corners. All
+figures come from one run of `signoff run signoff/bodpga.toml`, with the
+input stage, second stage and load matrix extracted from their layouts.
+
+====  ============  =====  ============  ===============  ================  ================  =======
+Code  Nominal (dB)  degen  load3..load0  Gain at tt (dB)  Model at tt (dB)  Worst error (dB)  Corner
+====  ============  =====  ============  ===============  ================  ================  =======
+7     20.0          0      0000          20.10            20.10             +0.269            ff_cold
+6     17.5          0      0001          17.53            17.52             -0.215            ss_hot
+5     15.0          0      0011          14.96            14.96             -0.200            ss_hot
+4     12.5          0      0111          12.39            12.39             -0.214            ss_hot
+3     10.0          1      0000          10.09            10.09             +0.212            ff_cold
+2     7.5           1      0001          7.51             7.52              -0.172            ss_hot
+1     5.0           1      0011          4.95             4.95              -0.155            ss_hot
+0     2.5           1      0111          2.39             2.38              -0.167            ss_hot
+-1    0.0           1      1111          -0.14            -0.15             -0.160            ff_hot
+====  ============  =====  ============  ===============  ================  ================  =======
+
+Code -1 lies below the specified range. It is judged by stretch rows of the
+project's own, and its HD3 misses -40 dBc at ss_cold (section 4).
+
+4 Electrical characteristics
+----------------------------
+
+Every row is judged at five corners: tt (1.8 V, 27 C), ss_cold and ss_hot
+(ss, 1.62 V, -40 and 85 C, resistors and capacitors high), and ff_cold and
+ff_hot (ff, 1.98 V, -40 and 85 C, resistors and capacitors low). The source
+is 1 kOhm per side at 0.9 V common mode, ibias is 10 uA and each output is
+loaded by 2 pF unless the row says otherwise.
+
+In the source column, extracted blocks means that the input stage, second
+stage and load matrix were simulated from their extracted layouts
+(capacitance only), the common-mode loop and bias from their schematics,
+and the wiring between blocks from the estimate in design/bodpga.spice,
+because the top level is not drawn. signoff words such rows "met on the
+schematic", since two leaves have no layout. Model rows are judged on the
+figures of the model in section 6. The column at tt gives the worst value
+at that corner, and the worst column the worst over all corners, codes and
+loads that the row names.
+
+The table comes from the same run as section 3.
+
+==================================================================  ==================  ========  ========  =========================  ================  =======
+Row                                                                 Limit               At tt     Worst     Where                      Source            Kind
+==================================================================  ==================  ========  ========  =========================  ================  =======
+Gain at 2 MHz against its nominal step, every code                  -1 to 1 dB          -0.1146   0.2689    ff_cold code=7             extracted blocks  binding
+Gain at 2 MHz against its nominal step, every code, mismatch        -1 to 1 dB          -0.2574   -0.2574   tt code=4 sample 8         extracted blocks  binding
+-3 dB bandwidth, 20 dB code, 2 pF per output                        at least 8 MHz      14.3      12.47     ss_hot                     extracted blocks  binding
+Input-referred noise at 2 MHz, 20 dB code, source excluded          at most 40 nV/rtHz  26.18     30.19     ss_hot                     extracted blocks  binding
+HD3 at 0.6 Vpp differential output and 2 MHz                        at most -40 dBc     -50.32    -45.77    ss_hot code=0              extracted blocks  binding
+Phase margin of each gm-boost loop                                  at least 45 deg     74.93     72.64     ff_cold cload=0.7p code=4  extracted blocks  binding
+Phase margin of the common-mode loop                                at least 45 deg     59.88     58.77     ff_cold cload=2p code=0    extracted blocks  binding
+Supply power at 1.8 V, 27 C, 20 dB code, bias and divider included  at most 1.5 mW      1.087     1.087     tt                         extracted blocks  binding
+Whole PGA from power-up, 2 MHz tone, gain against its step          -1 to 1 dB          -0.1251   -0.1251   tt code=0                  extracted blocks  binding
+Whole PGA from power-up, 2 MHz tone, gain against its step          -1 to 1 dB          -0.1251   0.2682    ff_cold code=7             extracted blocks  binding
+Output common mode settled within 20 mV after the supply ramp       at most 10 us       0.01174   0.03951   ss_cold                    extracted blocks  binding
+Model gain against transistor gain at 2 MHz, every code             -0.3 to 0.3 dB      0.004065  0.006064  ss_cold                    model             binding
+Model gain at 2 MHz against its nominal step, every code            -1 to 1 dB          -0.1162   0.2674    ff_cold                    model             binding
+Model -3 dB bandwidth, 20 dB code, 2 pF per output                  at least 8 MHz      14.23     12.44     ss_hot                     model             binding
+Model input-referred noise at 2 MHz, 20 dB code                     at most 40 nV/rtHz  26.19     30.19     ss_hot                     model             binding
+-3 dB bandwidth, 20 dB code, 2 pF per output                        at least 12 MHz     14.3      12.47     ss_hot                     extracted blocks  stretch
+Input offset from mismatch, before offset cancellation              at most 5 mV        2.676     2.676     tt, sigma of 20 samples    extracted blocks  stretch
+Gain at 2 MHz of the 0 dB extension code against 0 dB               -1 to 1 dB          -0.1439   -0.1597   ff_hot code=-1             extracted blocks  stretch
+HD3 of the 0 dB extension code at 0.6 Vpp differential output       at most -40 dBc     -41.29    -36.74    ss_cold code=-1            extracted blocks  stretch
+==================================================================  ==================  ========  ========  =========================  ================  =======
+
+Every binding row is met. The first function row runs at tt alone and the
+second at every corner, both from power-up over 20 us with the blocks as
+transistors. The mismatch rows use fixed seeds, 8 samples for the gain and
+20 for the offset. The last stretch row is missed at ss_cold, where code -1
+takes the largest input of any code.
+
+5 Typical curves
+----------------
+
+The curves below are drawn by `make curves` (scripts/curves.py) from one run
+of `signoff run sweeps/curves.toml`, which is not part of CI. That run
+simulates the same netlists as section 3, with the three drawn blocks
+extracted, and holds its points to the specification's limits. Each plot
+names its run and says whether it shows transistors or the model.
+
+The gain of every code against frequency at tt and at ss_hot, the corner
+with the least bandwidth, is shown first. The 20 dB code reaches 14.3 MHz
+at tt and 12.5 MHz at ss_hot.
+
+.. image:: curves/gain_response.png
+
+HD3 against the differential output amplitude at codes 0 and 7 at tt comes
+from one transistor transient for each amplitude. At 0.6 Vpp it is
+-50.3 dBc at code 0 and -71.7 dBc at code 7. Above the specified swing,
+code 0 reaches -41.0 dBc at 0.79 Vpp and -32.8 dBc at 0.96 Vpp.
+
+.. image:: curves/hd3_amplitude.png
+
+The input-referred noise density of the 20 dB code is shown at tt and
+ss_hot. Its rise below 1 MHz is flicker noise.
+
+.. image:: curves/noise_spectrum.png
+
+The model's gain less the transistors' gain at 2 MHz is shown for every code
+at the five corners. The largest difference is +0.006 dB.
+
+.. image:: curves/model_agreement.png
+
+The gain error over supply and temperature at the typical process is a
+record kept out of CI, and comes from the model, whose block testbenches
+ran at each of the nine points. It stays between -0.19 and +0.21 dB.
+
+.. image:: curves/gain_supply_temperature.png
+
+6 Model
+-------
+
+6.1 Equations
+~~~~~~~~~~~~~
+
+bodpga/model.py computes the gain, bandwidth and input-referred noise from
+parameters that block testbenches measure at the same corner. The gain of
+code k at frequency f is
+
+.. code-block:: text
+
+   Av(k, f)     = Gm(degen, f) N Z_out(load, f)
+   Gm(degen, f) = Gm / (1 + j f / f_A)
+   Z_out(load, f) = RL,eff / (1 + j 2 pi f RL,eff C_out)
+
+Gm holds the follower factor 1/n, the finite boosted transconductance and
+the switch resistance, because it is measured as the differential current
+in M6 per volt of source signal. N is the copy ratio with its cascode, and
+RL,eff is the half circuit's output resistance with RL, Rcm, the output
+sources, the cascodes and the shunts of the load word. The -3 dB bandwidth
+solves (1 + f^2/f_A^2)(1 + f^2/f_out^2) = 2 with f_out = 1/(2 pi RL,eff
+C_out). Each block's output noise v_k at 2 MHz and the 20 dB code is taken to
+the M6 drains as i_k = v_k / (N |Z_out|), and the input-referred noise is the
+root sum of the i_k over |Gm|. The file holds no constant that a bench did
+not measure.
+
+6.2 Block testbenches
+~~~~~~~~~~~~~~~~~~~~~
+
+The testbenches under benches/blocks/ keep every block in place with its
+real neighbours, so each parameter is taken with the loads that it sees in
+the core. The table lists them.
+
+==========  ======================  ===================================================
+Testbench   Parameters              Method
+==========  ======================  ===================================================
+input.sp    Gm, f_A for each degen  current probes between RS and the M6 drains
+output.sp   N                       M6 current probes, outputs shorted for AC only
+matrix.sp   RL,eff, C_out per word  0.5 A AC into each output in antiphase
+noise.sp    v_k of every block      .noise at 2 MHz with each device's contribution
+==========  ======================  ===================================================
+
+Gm and N are read at 100 kHz, f_A where Gm has fallen by 3 dB, RL,eff at
+100 kHz and C_out from the admittance at 2 MHz. Each load word is measured
+with degen low (codes 7 to 4), and word 1111 with code -1.
+
+6.3 Parameters
+~~~~~~~~~~~~~~
+
+The command bench model (`python3 -m bodpga.model_bench`) runs the block
+testbenches and the core's ac, bandwidth and noise testbenches at each
+corner, on the same netlists as every other row. The table gives the
+parameters of the run of section 3.
+
+==================  ======  =======  ======  =======  ======
+Parameter           tt      ss_cold  ss_hot  ff_cold  ff_hot
+==================  ======  =======  ======  =======  ======
+Gm, degen 0 (mS)    0.5319  0.4848   0.4565  0.6329   0.5917
+Gm, degen 1 (mS)    0.1680  0.1527   0.1451  0.1989   0.1884
+f_A, degen 0 (MHz)  139     162      122     166      124
+f_A, degen 1 (MHz)  606     837      718     468      316
+N                   3.9729  3.9686   3.9682  3.9760   3.9751
+RL,eff 0000 (kOhm)  4.833   5.269    5.434   4.126    4.332
+RL,eff 0001 (kOhm)  3.577   3.925    4.065   3.039    3.197
+RL,eff 0011 (kOhm)  2.657   2.931    3.044   2.250    2.370
+RL,eff 0111 (kOhm)  1.974   2.186    2.276   1.667    1.758
+RL,eff 1111 (kOhm)  1.474   1.637    1.707   1.243    1.311
+C_out 0000 (pF)     2.289   2.319    2.331   2.241    2.255
+C_out 0001 (pF)     2.237   2.266    2.278   2.191    2.204
+C_out 0011 (pF)     2.198   2.225    2.237   2.153    2.166
+C_out 0111 (pF)     2.146   2.173    2.184   2.102    2.116
+C_out 1111 (pF)     2.198   2.213    2.220   2.176    2.181
+==================  ======  =======  ======  =======  ======
+
+Gm and RL,eff move by about 15% over the corners in opposite directions,
+since every resistor is the same res_high_po, so their product holds the
+gain. N stays within 0.8% of 4 at every corner.
+
+6.4 Model against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model is compared with the transistors on the gain of every code at
+2 MHz, the locked row within 0.3 dB. Its bandwidth and noise are printed
+beside the transistors' figures from the core's own testbenches in the same
+run. The table gives the worst gain difference over the eight codes.
+
+=======  =====================  ======================  ============================  ======================  ============================
+Corner   Worst gain delta (dB)  Bandwidth, model (MHz)  Bandwidth, transistors (MHz)  Noise, model (nV/rtHz)  Noise, transistors (nV/rtHz)
+=======  =====================  ======================  ============================  ======================  ============================
+tt       +0.0041                14.23                   14.30                         26.19                   26.18
+ss_cold  +0.0061                12.94                   12.97                         26.69                   26.69
+ss_hot   +0.0055                12.44                   12.47                         30.19                   30.19
+ff_cold  +0.0026                17.03                   17.15                         22.49                   22.49
+ff_hot   +0.0031                16.03                   16.14                         25.39                   25.39
+=======  =====================  ======================  ============================  ======================  ============================
+
+The gains agree within 0.01 dB because Gm N and Z_out are the Norton
+equivalent of a circuit that is linear at 2 MHz, taken at the same
+operating point. The remainder comes from conditions that differ between
+the testbenches and the core, such as the shorted outputs of output.sp.
+The model's bandwidth lies up to 0.7% low, because Gm rises by 2.5 to 4.6%
+between 18 and 28 MHz before its pole, which a single pole does not follow.
+The noise terms come from the same .noise analysis as the noise row, so the
+two noise columns differ only by the model's gain.
+
+6.5 Noise by block
+~~~~~~~~~~~~~~~~~~
+
+The table gives each block's input-referred term at 2 MHz and the 20 dB
+code. M6 and M14 belong to the second stage, so its term holds the boost
+devices' flicker noise, which leads at every corner.
+
+=============  =====  =======  ======  =======  ======
+Block          tt     ss_cold  ss_hot  ff_cold  ff_hot
+=============  =====  =======  ======  =======  ======
+bodpga_input   15.11  14.03    18.19   11.99    15.82
+bodpga_output  21.38  22.70    24.08   19.02    19.85
+bodpga_cmfb    0.63   0.58     0.75    0.51     0.66
+bodpga_matrix  0.01   0.01     0.01    0.01     0.01
+bodpga_bias    0.01   0.01     0.01    0.00     0.00
+=============  =====  =======  ======  =======  ======
+
+The common-mode loop and the bias add their noise mostly in common mode,
+which the differential output rejects, and every shunt is off at code 7.
+
+7 Layout
+--------
+
+The input stage, second stage and load matrix are drawn by
+layout/bodpga_layout.py with klayout.db. Each passes both DRC decks and LVS
+in its own configuration, signoff/BLOCK.toml, whose gain row holds with that
+block extracted at tt, ss_cold and ff_hot. The table gives the figures of
+`signoff run` on each of the three configurations.
+
+=============  ==========  =====  =====  ====================================
+Block          Area (um2)  DRC    LVS    Worst gain error, block extracted
+=============  ==========  =====  =====  ====================================
+bodpga_input   1435.9      clean  match  -0.183 dB, ff_hot, code 4
+bodpga_output  2117.3      clean  match  -0.166 dB, ff_hot, code 4
+bodpga_matrix  2715.8      clean  match  -0.169 dB, ff_hot, code 4
+=============  ==========  =====  =====  ====================================
+
+The common-mode loop and bias are not drawn, and neither is the top level.
+The picture shows the three blocks from left to right.
+
+.. image:: layout.png
+
+8 Reproducing the tables
+------------------------
+
+Each table above comes from one command on a clone with the kit and tools
+of the README. The commands are listed below.
+
+==================================  =============================================================
+Tables                              Command
+==================================  =============================================================
+sections 3, 4, 6.3, 6.4 and 6.5     `signoff run signoff/bodpga.toml`, then `make tables`
+section 7                           `signoff run signoff/bodpga_input.toml` and the other two
+section 5                           `make curves`
+==================================  =============================================================
+
+`make tables` prints the tables of sections 3, 4 and 6 with
+scripts/datasheet_tables.py from the run folder build/signoff/bodpga.

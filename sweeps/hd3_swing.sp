@@ -1,0 +1,43 @@
+bodpga hd3 swing sweep
+* ----------------------------------------------------------------------------
+* hd3_swing.sp : third harmonic at a set differential output swing
+* ----------------------------------------------------------------------------
+
+.include design/bodpga.spice
+.include benches/stimulus.inc
+
+.param ramp = 1u
+.csparam swing = {vpp}
+
+* ----------------------------------------------------------------------------
+* Circuit
+* ----------------------------------------------------------------------------
+* The tone amplitude is levelled from the measured gain before the transient.
+Vsup  vdd  0  dc {vdd} pwl(0 0 {ramp} {vdd})
+Vsig  sig  0  dc 0 ac 1 sin(0 10m 2meg)
+xfix  vdd 0 sig inp inn outp outn ibias degen load0 load1 load2 load3 bodpga_fixture
++     code={code} ramp={ramp}
+xdut  vdd 0 inp inn outp outn ibias degen load0 load1 load2 load3 bodpga
+
+.save v(outp) v(outn) v(sig)
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Gain at the tone
+ac lin 1 2meg 2meg
+let gain      = mag((v(outp) - v(outn)) / v(sig))
+let amplitude = swing / 2 / gain
+alter @vsig[sin] = [ 0 $&amplitude 2meg ]
+
+* The record starts after start-up and holds nine periods.
+tran 1n 6u 1.5u 1n
+let vout = v(outp) - v(outn)
+wrdata hd3.dat vout
+.endc
+
+.end

@@ -63,7 +63,9 @@ from their extracted layouts (capacitance only), and the common-mode loop and
 bias from their schematics, which are not drawn. The wiring between blocks is
 an estimate in design/bodpga.spice, since the top level is not drawn either.
 signoff words these rows "met on the schematic" because two leaves have no
-layout. The model of gain, bandwidth and noise does not exist yet.
+layout. The model rows are judged on the figures of bodpga/model.py, whose
+parameters come from the block testbenches under benches/blocks/ in the same
+run and at the same corner.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -78,7 +80,10 @@ layout. The model of gain, bandwidth and noise does not exist yet.
 | Function from power-up at tt | within 1.0 dB | -0.125 dB | tt, code 0 | met |
 | Function from power-up | within 1.0 dB | +0.268 dB | ff_cold, code 7 | met |
 | Start-up of the output common mode | at most 10 us | 0.040 us | ss_cold | met |
-| Model against transistors | within 0.3 dB | none | | pending |
+| Model against transistors, every code | within 0.3 dB | +0.006 dB | ss_cold | met |
+| Model gain error, every code | within 1.0 dB | +0.267 dB | ff_cold | met |
+| Model bandwidth, 20 dB code, 2 pF | at least 8 MHz | 12.44 MHz | ss_hot | met |
+| Model input-referred noise | at most 40 nV/rtHz | 30.2 nV/rtHz | ss_hot | met |
 | Bandwidth (stretch) | at least 12 MHz | 12.47 MHz | ss_hot | met |
 | Offset sigma (stretch) | at most 5 mV | 2.68 mV | tt, 20 samples | met |
 | Gain error of code -1 (stretch) | within 1.0 dB | -0.160 dB | ff_hot | met |
@@ -95,6 +100,20 @@ result of `signoff run` on each, where every one ended in SIGNOFF PASS.
 | bodpga_input | 1435.9 | clean | match | -0.183 dB, ff_hot, code 4 |
 | bodpga_output | 2117.3 | clean | match | -0.166 dB, ff_hot, code 4 |
 | bodpga_matrix | 2715.8 | clean | match | -0.169 dB, ff_hot, code 4 |
+
+Three planted faults, each a patch under tests/faults/ that signoff applies
+to a copy of the project, must be caught in every run. The table lists them
+with the check that caught them in the runs above.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| cmfb_inputs_swapped.patch | OTA inputs of the common-mode loop swapped | startup row, signoff/bodpga.toml |
+| m14n_drain_on_p_side.patch | M14n drains drawn onto the p side cascode | lvs, signoff/bodpga_output.toml |
+| m14n_gate_on_p_side.patch | one M14n gate on a_p, in schematic and layout alike | model_gain_error row, signoff/bodpga.toml |
+
+The last one passes DRC and LVS, so only a figure can catch it. The model's
+copy ratio falls to 3.47 and its gain errors to between -1.43 and -0.91 dB,
+with 38 of the 40 values outside the 1 dB band.
 
 The open items, with their reasons, are listed in signoff/pending.
 
@@ -123,9 +142,13 @@ pytest where they are missing.
     make test    # pytest, the layout, then signoff run on each configuration in signoff/
 
 `make BENCH` runs one bench at one corner (`make hd3 CORNER=ss_cold`), and
-`CODE=0,7` limits it to some codes. `make layout` builds the GDS, which every
+`CODE=0,7` limits it to some codes. `make model` runs the block testbenches
+and the model at one corner. `make layout` builds the GDS, which every
 simulation of the core needs, and `make crossings` runs the short benches at
-the crossings of the ranges (sweeps/crossings.toml, outside CI).
+the crossings of the ranges (sweeps/crossings.toml, outside CI). After a
+run of the core's configuration, `make tables` prints the datasheet's
+tables, and `make curves` draws its typical curves (outside CI, with
+matplotlib, which the target installs).
 
 The tools needed are ngspice, KLayout with its Python module ($PYTHON_EXE,
 by default /opt/eda/bin/python3), Magic, Python 3 with numpy, GNU make, the
@@ -135,6 +158,9 @@ sign-off. SIGNOFF OPEN means that every failure is listed in signoff/pending.
 
 ## 5 Documents
 
+doc/datasheet.rst is the datasheet: pins, the gain and pin settings of every
+code, the electrical characteristics with the source of each figure, typical
+curves, the model with its parameters at each corner, and the layout.
 doc/design_review.rst keeps the findings of the plan review with the rows
 that cover them, and doc/design_notes.rst the design failures met and their
 fixes, the runs at the crossings of the ranges and the changes made once the
