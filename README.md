@@ -89,6 +89,11 @@ run and at the same corner.
 | Gain error of code -1 (stretch) | within 1.0 dB | -0.160 dB | ff_hot | met |
 | HD3 of code -1 (stretch) | at most -40 dBc | -36.7 dBc | ss_cold | missed |
 
+That run ends in SIGNOFF PASS, with both planted faults of this
+configuration caught, and `signoff run --release` on each of the four
+configurations in signoff/ ends in SIGNOFF PASS as well. The stretch row
+that is missed gates nothing and stays listed in signoff/pending.
+
 Each drawn block also has a configuration of its own, signoff/BLOCK.toml,
 which runs both DRC decks (KLayout's and Magic's), LVS against the block's
 schematic and the gain error row at tt, ss_cold and ff_hot with that block
