@@ -55,8 +55,8 @@ tables:
 
 layout: $(GDS)
 
-$(GDS) &: layout/bodpga_layout.py
-	$(PYTHON_EXE) layout/bodpga_layout.py build/gds
+build/gds/%.gds: layout/%.py layout/units.py
+	$(PYTHON_EXE) layout/$*.py build/gds
 
 picture: layout
 	$(PYTHON_EXE) layout/layout_picture.py build/gds doc/layout.png

@@ -3,6 +3,7 @@ bodpga ac gain bench
 * ac.sp : gain of one code around 2 MHz
 * ----------------------------------------------------------------------------
 
+.include design/bodpga_channel.spice
 .include design/bodpga.spice
 .include benches/stimulus.inc
 

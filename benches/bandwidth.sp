@@ -3,6 +3,7 @@ bodpga bandwidth bench
 * bandwidth.sp : response of the 20 dB code with 2 pF loads
 * ----------------------------------------------------------------------------
 
+.include design/bodpga_channel.spice
 .include design/bodpga.spice
 .include benches/stimulus.inc
 

@@ -3,6 +3,7 @@ bodpga function bench
 * function.sp : whole PGA from power-up with a 2 MHz tone
 * ----------------------------------------------------------------------------
 
+.include design/bodpga_channel.spice
 .include design/bodpga.spice
 .include benches/stimulus.inc
 

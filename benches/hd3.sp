@@ -3,6 +3,7 @@ bodpga hd3 bench
 * hd3.sp : third harmonic at 0.6 Vpp differential output
 * ----------------------------------------------------------------------------
 
+.include design/bodpga_channel.spice
 .include design/bodpga.spice
 .include benches/stimulus.inc
 

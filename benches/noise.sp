@@ -3,6 +3,7 @@ bodpga noise bench
 * noise.sp : output noise and gain of the 20 dB code
 * ----------------------------------------------------------------------------
 
+.include design/bodpga_channel.spice
 .include design/bodpga.spice
 .include benches/stimulus.inc
 

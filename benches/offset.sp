@@ -3,6 +3,7 @@ bodpga offset bench
 * offset.sp : input-referred offset of the 20 dB code
 * ----------------------------------------------------------------------------
 
+.include design/bodpga_channel.spice
 .include design/bodpga.spice
 .include benches/stimulus.inc
 

@@ -3,6 +3,7 @@ bodpga stability bench
 * stability.sp : gm-boost and common-mode loop gains by Tian probes
 * ----------------------------------------------------------------------------
 
+.include design/bodpga_channel.spice
 .include design/bodpga.spice
 .include benches/stimulus.inc
 

@@ -3,6 +3,7 @@ bodpga startup bench
 * startup.sp : output common mode from power-up
 * ----------------------------------------------------------------------------
 
+.include design/bodpga_channel.spice
 .include design/bodpga.spice
 .include benches/stimulus.inc
 

@@ -13,7 +13,7 @@ LOW_HZ        = 100e3        # first point of every block sweep
 TONE_HZ       = 2e6
 SUM_TOLERANCE = 1e-3         # devices against the total, relative
 
-# Core instances in design/bodpga.spice and their cells
+# Leaf instances under the core and its channel, and their cells
 INSTANCES = {"xinput":  "bodpga_input",
              "xoutput": "bodpga_output",
              "xmatrix": "bodpga_matrix",
@@ -110,7 +110,7 @@ def _device_totals(values):
 
 
 def _block_of(device):
-    match = re.search(r"\bxdut\.(x\w+)", device)
+    match = re.search(r"\bxdut\.(?:xchannel\.)?(x\w+)", device)
     if match:
         if match.group(1) not in INSTANCES:
             raise BlockError(f"{device}: unknown core instance")

@@ -57,8 +57,12 @@ XRM_5  m_3  x_n  vss sky130_fd_pr__res_high_po w=1 l=3.6
 * ----------------------------------------------------------------------------
 * Degeneration switch
 * ----------------------------------------------------------------------------
-* Wide switch at node S level, about 1% of RS low at tt.
-XMS    x_p  degen_b x_n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* Wide switch at node S level, about 1% of RS low at tt. Four 5 um
+* fingers as drawn, since 5 um falls in another W bin of the model than 20.
+XMS_0  x_p  degen_b x_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMS_1  x_p  degen_b x_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMS_2  x_p  degen_b x_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMS_3  x_p  degen_b x_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
 * Inverter for the static bit
 XMIn   degen_b degen vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMIp   degen_b degen vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58

@@ -3,6 +3,7 @@ bodpga wide gain sweep
 * gain_sweep.sp : response of one code from 100 kHz to 1 GHz
 * ----------------------------------------------------------------------------
 
+.include design/bodpga_channel.spice
 .include design/bodpga.spice
 .include benches/stimulus.inc
 

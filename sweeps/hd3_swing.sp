@@ -3,6 +3,7 @@ bodpga hd3 swing sweep
 * hd3_swing.sp : third harmonic at a set differential output swing
 * ----------------------------------------------------------------------------
 
+.include design/bodpga_channel.spice
 .include design/bodpga.spice
 .include benches/stimulus.inc
 

@@ -261,7 +261,8 @@ def test_deck_takes_header_cells_and_code():
                           ".param code=3"]
     includes = [line.split()[1] for line in lines[4:]
                 if line.startswith(".include")]
-    assert includes == [os.path.join(ROOT, "design", "bodpga.spice"),
+    assert includes == [os.path.join(ROOT, "design", "bodpga_channel.spice"),
+                        os.path.join(ROOT, "design", "bodpga.spice"),
                         os.path.join(ROOT, "benches", "stimulus.inc")]
 
 

@@ -3,6 +3,7 @@ bodpga input stage transconductance bench
 * input.sp : transconductance of the input stage into M6
 * ----------------------------------------------------------------------------
 
+.include design/bodpga_channel.spice
 .include design/bodpga.spice
 .include benches/stimulus.inc
 

@@ -3,6 +3,7 @@ bodpga output node impedance bench
 * matrix.sp : output node impedance of one load word with 2 pF
 * ----------------------------------------------------------------------------
 
+.include design/bodpga_channel.spice
 .include design/bodpga.spice
 .include benches/stimulus.inc
 

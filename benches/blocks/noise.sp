@@ -3,6 +3,7 @@ bodpga block noise bench
 * noise.sp : output noise of each device at 2 MHz, 20 dB code
 * ----------------------------------------------------------------------------
 
+.include design/bodpga_channel.spice
 .include design/bodpga.spice
 .include benches/stimulus.inc
 

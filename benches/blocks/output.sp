@@ -3,6 +3,7 @@ bodpga second stage copy ratio bench
 * output.sp : copy ratio of M6 into the cascoded output branch
 * ----------------------------------------------------------------------------
 
+.include design/bodpga_channel.spice
 .include design/bodpga.spice
 .include benches/stimulus.inc
 
