@@ -6,18 +6,19 @@ PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG     := signoff/bodpga.toml
 CONFIGS    := signoff/bodpga_input.toml signoff/bodpga_output.toml \
-              signoff/bodpga_matrix.toml $(CONFIG)
+              signoff/bodpga_matrix.toml signoff/bodpga_cmfb.toml \
+              signoff/bodpga_bias.toml $(CONFIG) signoff/bodpga_iq.toml
 CROSSINGS  := sweeps/crossings.toml
 CORNER     ?= tt
 CODE       ?=
 BENCHES    := ac bandwidth noise hd3 stability power function startup offset model
-CELLS      := bodpga_input bodpga_output bodpga_matrix
+CELLS      := bodpga_input bodpga_output bodpga_matrix bodpga_cmfb bodpga_bias
 GDS        := $(CELLS:%=build/gds/%.gds)
 
 # A code list such as CODE=0,7 sweeps the gain codes by hand
 AT := $(if $(CODE),--at code=$(CODE))
 
-.PHONY: sim test pytest signoff tables setup layout crossings curves picture $(BENCHES)
+.PHONY: sim test pytest signoff tables setup layout crossings sensitivity irr-plot curves picture $(BENCHES)
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -67,6 +68,18 @@ picture: layout
 
 crossings: setup layout
 	signoff run $(CROSSINGS)
+
+# ------------------------------------------------------------------------------
+# Gain difference of the pair by device group, outside CI
+# ------------------------------------------------------------------------------
+
+sensitivity: setup
+	signoff sim sweeps/sensitivity.toml sensitivity --corner tt,ss_cold
+
+# Image rejection over the samples, from the last run of the pair
+irr-plot:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) scripts/irr_plot.py build/signoff/bodpga_iq doc/irr_samples.png
 
 # ------------------------------------------------------------------------------
 # Typical curves of the datasheet, outside CI

@@ -20,7 +20,8 @@ xfix  vdd 0 sig inp inn outp outn ibias degen load0 load1 load2 load3 bodpga_fix
 xdut  vdd 0 inp inn outp outn ibias degen load0 load1 load2 load3 bodpga
 
 .save v(outp) v(outn) v(sig)
-.save v(xdut.a_p) v(xdut.a_n) v(xdut.s_p) v(xdut.s_n)
+.save v(xdut.xchannel.a_p) v(xdut.xchannel.a_n)
+.save v(xdut.xchannel.s_p) v(xdut.xchannel.s_n)
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -41,10 +42,10 @@ let vout = v(outp) - v(outn)
 wrdata hd3.dat vout
 
 * Stack headroom, lower of the two sides
-let vs_p       = vecmin(v(xdut.s_p))
-let vs_n       = vecmin(v(xdut.s_n))
-let vds1_p     = vecmin(v(xdut.a_p) - v(xdut.s_p))
-let vds1_n     = vecmin(v(xdut.a_n) - v(xdut.s_n))
+let vs_p       = vecmin(v(xdut.xchannel.s_p))
+let vs_n       = vecmin(v(xdut.xchannel.s_n))
+let vds1_p     = vecmin(v(xdut.xchannel.a_p) - v(xdut.xchannel.s_p))
+let vds1_n     = vecmin(v(xdut.xchannel.a_n) - v(xdut.xchannel.s_n))
 let vs_min_v   = (vs_p + vs_n - abs(vs_p - vs_n)) / 2
 let vds1_min_v = (vds1_p + vds1_n - abs(vds1_p - vds1_n)) / 2
 print vs_min_v vds1_min_v

@@ -78,6 +78,16 @@ def _trace(name, values, length, real=False):
     return array
 
 
+def _scalar_complex(name, value):
+    try:
+        number = complex(value)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} = {value!r} is not a number") from None
+    if not (math.isfinite(number.real) and math.isfinite(number.imag)):
+        raise MeasurementError(f"{name} = {number} is not finite")
+    return number
+
+
 def _periods(value):
     count = _scalar("periods", value)
     if count < 1 or not count.is_integer():
@@ -409,6 +419,67 @@ def settle_to_target(time, v, target, t0, tolerance):
     if abs(error[-1]) > tolerance:
         return float(time[-1] - t0), False
     return _last_exit(time, error, t0, tolerance), True
+
+
+# ------------------------------------------------------------------------------
+# Matching and coupling of a pair
+# ------------------------------------------------------------------------------
+
+def pair_difference(h_i, h_q):
+    """Gain ratio |h_q| / |h_i| and phase of h_q against h_i in rad.
+
+    The phase lies within -pi to pi.
+    """
+    h_i = _scalar_complex("h_i", h_i)
+    h_q = _scalar_complex("h_q", h_q)
+    if h_i == 0 or h_q == 0:
+        raise MeasurementError(
+            f"a channel has no gain (h_i = {h_i:.4g}, h_q = {h_q:.4g})")
+    ratio = h_q / h_i
+    return float(abs(ratio)), float(np.angle(ratio))
+
+
+def image_rejection_db(g, phi):
+    """10 log10((1 + 2 g cos phi + g^2) / (1 - 2 g cos phi + g^2)).
+
+    g is the ratio of the channels' gains and phi their phase difference in
+    rad. Infinite for a perfect pair (g = 1, phi = 0).
+    """
+    g   = _scalar("g", g)
+    phi = _scalar("phi", phi)
+    if g <= 0:
+        raise MeasurementError(f"g = {g:g} must be positive")
+
+    # Written as squares, so a close pair loses no digits to cancellation
+    half_sine = math.sin(phi / 2) ** 2
+    image     = (1 - g) ** 2 + 4 * g * half_sine
+    wanted    = (1 + g) ** 2 - 4 * g * half_sine
+    if wanted <= 0:
+        raise MeasurementError(
+            f"g = {g:g} and phi = {math.degrees(phi):g} deg cancel the "
+            f"wanted sideband, the channels are in antiphase")
+    if image == 0:
+        return math.inf
+    return float(10 * math.log10(wanted / image))
+
+
+def coupling_db(freq, victim, aggressor, f0):
+    """|victim / aggressor| at f0 in dB, -inf where the victim is zero.
+
+    The magnitude ratio is interpolated linearly in log frequency, so a
+    victim that is exactly zero needs no logarithm.
+    """
+    frequency = _frequency(freq)
+    victim    = _trace("victim", victim, len(frequency))
+    aggressor = _trace("aggressor", aggressor, len(frequency))
+    f0        = _tone_frequency(f0)
+    if np.any(aggressor == 0):
+        raise MeasurementError("aggressor is zero at some frequency")
+
+    ratio = _at_log_frequency(frequency, np.abs(victim / aggressor), f0)
+    if ratio == 0:
+        return -math.inf
+    return float(20 * math.log10(ratio))
 
 
 # ------------------------------------------------------------------------------

@@ -22,6 +22,13 @@ STEP_DB          = 2.5
 LOWEST_CODE      = -1        # the 0 dB extension code
 HIGHEST_CODE     = 7
 
+# The data files print nine digits or more, so a gain ratio is known to
+# about 1e-8 and image rejection past about 160 dB is rounding, as is a Q
+# output far below the I output. Figures past these bounds are printed at
+# them, with a note.
+IRR_CEILING      = 120.0     # dB
+COUPLING_FLOOR   = -200.0    # dB
+
 
 class SetupError(ValueError):
     """A bench was called without what it needs."""
@@ -182,13 +189,78 @@ def bench_startup(folder, options):
             ("vcm_error_mv", (vcm[-1] - vref[-1]) * 1e3)]
 
 
-BENCHES = {"ac":        bench_ac,
-           "bandwidth": bench_bandwidth,
-           "noise":     bench_noise,
-           "hd3":       bench_hd3,
-           "stability": bench_stability,
-           "function":  bench_function,
-           "startup":   bench_startup}
+# ------------------------------------------------------------------------------
+# Benches of the I/Q pair
+# ------------------------------------------------------------------------------
+
+def _pair_transfer(table):
+    vin = table.complex("vin")
+    if np.any(vin == 0):
+        raise measure.MeasurementError(f"{table.path}: vin is zero")
+    return table.complex("vout_i") / vin, table.complex("vout_q") / vin
+
+
+def bench_irr(folder, options):
+    table    = _table(folder, "irr.dat", "frequency")
+    h_i, h_q = _pair_transfer(table)
+    with _about(table.path):
+        at_i      = measure.value_at(table.scale, h_i, TONE_HZ)
+        at_q      = measure.value_at(table.scale, h_q, TONE_HZ)
+        g, phi    = measure.pair_difference(at_i, at_q)
+        rejection = measure.image_rejection_db(g, phi)
+    if rejection > IRR_CEILING:
+        print(f"note: irr: the channels agree to g = {g!r} and phi = "
+              f"{math.degrees(phi):.3g} deg, so irr_db is printed at its "
+              f"ceiling of {IRR_CEILING:g} dB", file=sys.stderr)
+        rejection = IRR_CEILING
+    return [("irr_db",               rejection),
+            ("gain_difference_db",   20 * math.log10(g)),
+            ("phase_difference_deg", math.degrees(phi))]
+
+
+def bench_crosstalk(folder, options):
+    table    = _table(folder, "crosstalk.dat", "frequency")
+    h_i, h_q = _pair_transfer(table)
+    with _about(table.path):
+        gain     = measure.gain_db(table.scale, h_i, TONE_HZ)
+        coupling = measure.coupling_db(table.scale, h_q, h_i, TONE_HZ)
+    if coupling < COUPLING_FLOOR:
+        print(f"note: crosstalk: the Q output is {coupling:.4g} dB from the "
+              f"I output, so crosstalk_db is printed at its floor of "
+              f"{COUPLING_FLOOR:g} dB", file=sys.stderr)
+        coupling = COUPLING_FLOOR
+    return [("crosstalk_db", coupling),
+            ("gain_i_db",    gain)]
+
+
+def bench_function_iq(folder, options):
+    table   = _table(folder, "function_iq.dat", "time")
+    nominal = nominal_gain_db(read_code())
+    gains   = []
+    with _about(table.path):
+        for channel in ("i", "q"):
+            gains.append(measure.tone_gain_db(
+                table.scale, table.real(f"vout_{channel}"),
+                table.real(f"vin_{channel}"), TONE_HZ, DEFAULT_START))
+
+    # Each gain error is printed under the same name, so the row judges both
+    gain_i, gain_q = gains
+    return [("gain_i_db",     gain_i),
+            ("gain_q_db",     gain_q),
+            ("gain_error_db", gain_i - nominal),
+            ("gain_error_db", gain_q - nominal)]
+
+
+BENCHES = {"ac":          bench_ac,
+           "bandwidth":   bench_bandwidth,
+           "noise":       bench_noise,
+           "hd3":         bench_hd3,
+           "stability":   bench_stability,
+           "function":    bench_function,
+           "startup":     bench_startup,
+           "irr":         bench_irr,
+           "crosstalk":   bench_crosstalk,
+           "function_iq": bench_function_iq}
 
 OPTION_BENCH = {"start":    "function",
                 "ramp_end": "startup"}

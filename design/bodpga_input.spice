@@ -43,9 +43,41 @@ XMBn_9 a_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.
 * ----------------------------------------------------------------------------
 * Degeneration RS in three segments
 * ----------------------------------------------------------------------------
-* Unit segment w=1 l=3.6 is the one resistor of the whole core.
-XRAp   s_p  x_p  vss sky130_fd_pr__res_high_po w=1 l=3.6
-XRAn   x_n  s_n  vss sky130_fd_pr__res_high_po w=1 l=3.6
+* Unit segment w=1 l=3.6 is the one resistor of the whole core. Each
+* outer segment is one unit made of 4 x 4 units, because at the 20 dB code
+* it is all of RS and a single unit set most of the I/Q gain difference.
+XRAp_0_0 s_p    rap_0  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAp_0_1 s_p    rap_0  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAp_0_2 s_p    rap_0  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAp_0_3 s_p    rap_0  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAp_1_0 rap_0  rap_1  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAp_1_1 rap_0  rap_1  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAp_1_2 rap_0  rap_1  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAp_1_3 rap_0  rap_1  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAp_2_0 rap_1  rap_2  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAp_2_1 rap_1  rap_2  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAp_2_2 rap_1  rap_2  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAp_2_3 rap_1  rap_2  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAp_3_0 rap_2  x_p    vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAp_3_1 rap_2  x_p    vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAp_3_2 rap_2  x_p    vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAp_3_3 rap_2  x_p    vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAn_0_0 x_n    ran_0  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAn_0_1 x_n    ran_0  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAn_0_2 x_n    ran_0  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAn_0_3 x_n    ran_0  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAn_1_0 ran_0  ran_1  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAn_1_1 ran_0  ran_1  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAn_1_2 ran_0  ran_1  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAn_1_3 ran_0  ran_1  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAn_2_0 ran_1  ran_2  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAn_2_1 ran_1  ran_2  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAn_2_2 ran_1  ran_2  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAn_2_3 ran_1  ran_2  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAn_3_0 ran_2  s_n    vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAn_3_1 ran_2  s_n    vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAn_3_2 ran_2  s_n    vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRAn_3_3 ran_2  s_n    vss sky130_fd_pr__res_high_po w=1 l=3.6
 * Middle segment of 4 1/2 units sets the 10 dB step, switch included.
 XRM_0  x_p  m_0  vss sky130_fd_pr__res_high_po w=1 l=3.6
 XRM_1  m_0  m_1  vss sky130_fd_pr__res_high_po w=1 l=3.6

@@ -60,18 +60,43 @@ XMcn_7   outn inn d_n vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 as=7.25 ad=7.25
 * RL, 4.5 units to vdd
 * ----------------------------------------------------------------------------
 * 7 kOhm with Rcm and the sources gives RL,eff near 4.7 kOhm for 2.7 pF.
-XRLp_0   vdd   rlp_0 vss sky130_fd_pr__res_high_po w=1 l=3.6
-XRLp_1   rlp_0 rlp_1 vss sky130_fd_pr__res_high_po w=1 l=3.6
-XRLp_2   rlp_1 rlp_2 vss sky130_fd_pr__res_high_po w=1 l=3.6
-XRLp_3   rlp_2 rlp_3 vss sky130_fd_pr__res_high_po w=1 l=3.6
-XRLp_4   rlp_3 outp  vss sky130_fd_pr__res_high_po w=1 l=3.6
-XRLp_5   rlp_3 outp  vss sky130_fd_pr__res_high_po w=1 l=3.6
-XRLn_0   vdd   rln_0 vss sky130_fd_pr__res_high_po w=1 l=3.6
-XRLn_1   rln_0 rln_1 vss sky130_fd_pr__res_high_po w=1 l=3.6
-XRLn_2   rln_1 rln_2 vss sky130_fd_pr__res_high_po w=1 l=3.6
-XRLn_3   rln_2 rln_3 vss sky130_fd_pr__res_high_po w=1 l=3.6
-XRLn_4   rln_3 outn  vss sky130_fd_pr__res_high_po w=1 l=3.6
-XRLn_5   rln_3 outn  vss sky130_fd_pr__res_high_po w=1 l=3.6
+* Two parallel strings of nine units halve the mismatch of 4 1/2 units.
+XRLp_0_0 vdd      rlp_0_0  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLp_0_1 rlp_0_0  rlp_0_1  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLp_0_2 rlp_0_1  rlp_0_2  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLp_0_3 rlp_0_2  rlp_0_3  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLp_0_4 rlp_0_3  rlp_0_4  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLp_0_5 rlp_0_4  rlp_0_5  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLp_0_6 rlp_0_5  rlp_0_6  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLp_0_7 rlp_0_6  rlp_0_7  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLp_0_8 rlp_0_7  outp     vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLp_1_0 vdd      rlp_1_0  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLp_1_1 rlp_1_0  rlp_1_1  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLp_1_2 rlp_1_1  rlp_1_2  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLp_1_3 rlp_1_2  rlp_1_3  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLp_1_4 rlp_1_3  rlp_1_4  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLp_1_5 rlp_1_4  rlp_1_5  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLp_1_6 rlp_1_5  rlp_1_6  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLp_1_7 rlp_1_6  rlp_1_7  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLp_1_8 rlp_1_7  outp     vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLn_0_0 vdd      rln_0_0  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLn_0_1 rln_0_0  rln_0_1  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLn_0_2 rln_0_1  rln_0_2  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLn_0_3 rln_0_2  rln_0_3  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLn_0_4 rln_0_3  rln_0_4  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLn_0_5 rln_0_4  rln_0_5  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLn_0_6 rln_0_5  rln_0_6  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLn_0_7 rln_0_6  rln_0_7  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLn_0_8 rln_0_7  outn     vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLn_1_0 vdd      rln_1_0  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLn_1_1 rln_1_0  rln_1_1  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLn_1_2 rln_1_1  rln_1_2  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLn_1_3 rln_1_2  rln_1_3  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLn_1_4 rln_1_3  rln_1_4  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLn_1_5 rln_1_4  rln_1_5  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLn_1_6 rln_1_5  rln_1_6  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLn_1_7 rln_1_6  rln_1_7  vss sky130_fd_pr__res_high_po w=1 l=3.6
+XRLn_1_8 rln_1_7  outn     vss sky130_fd_pr__res_high_po w=1 l=3.6
 
 * ----------------------------------------------------------------------------
 * Output current sources

@@ -31,7 +31,10 @@ where RL is the load to vdd and RLd the switched shunt between the outputs.
 The degeneration bit selects one of two RS values for the 10 dB step, and
 the thermometer-coded load word adds shunts for the 2.5 dB steps. A
 five-transistor OTA holds the output common mode at vdd/2 through the
-output current sources. The block diagram shows the five blocks.
+output current sources. The block diagram shows the five blocks. The
+input stage, second stage, load matrix and common-mode loop form one
+channel, and the matched I/Q pair of section 8 puts two channels on one bias
+block.
 
 .. code-block:: text
 
@@ -85,18 +88,18 @@ level shifter or decoder is needed.
 Code k has the nominal gain 2.5 (k + 1) dB. The table gives the pin
 settings of each code with its gain at 2 MHz at tt from the transistors
 and from the model, and the largest gain error over the five corners. All
-figures come from one run of `signoff run signoff/bodpga.toml`, with the
-input stage, second stage and load matrix extracted from their layouts.
+figures come from one run of `signoff run signoff/bodpga.toml`, with all
+five leaves extracted from their layouts.
 
 ====  ============  =====  ============  ===============  ================  ================  =======
 Code  Nominal (dB)  degen  load3..load0  Gain at tt (dB)  Model at tt (dB)  Worst error (dB)  Corner
 ====  ============  =====  ============  ===============  ================  ================  =======
-7     20.0          0      0000          20.10            20.10             +0.269            ff_cold
-6     17.5          0      0001          17.53            17.52             -0.215            ss_hot
+7     20.0          0      0000          20.10            20.10             +0.268            ff_cold
+6     17.5          0      0001          17.52            17.52             -0.215            ss_hot
 5     15.0          0      0011          14.96            14.96             -0.200            ss_hot
 4     12.5          0      0111          12.39            12.39             -0.214            ss_hot
-3     10.0          1      0000          10.09            10.09             +0.212            ff_cold
-2     7.5           1      0001          7.51             7.52              -0.172            ss_hot
+3     10.0          1      0000          10.09            10.09             +0.211            ff_cold
+2     7.5           1      0001          7.51             7.51              -0.172            ss_hot
 1     5.0           1      0011          4.95             4.95              -0.155            ss_hot
 0     2.5           1      0111          2.39             2.38              -0.167            ss_hot
 -1    0.0           1      1111          -0.14            -0.15             -0.160            ff_hot
@@ -114,12 +117,10 @@ ff_hot (ff, 1.98 V, -40 and 85 C, resistors and capacitors low). The source
 is 1 kOhm per side at 0.9 V common mode, ibias is 10 uA and each output is
 loaded by 2 pF unless the row says otherwise.
 
-In the source column, extracted blocks means that the input stage, second
-stage and load matrix were simulated from their extracted layouts
-(capacitance only), the common-mode loop and bias from their schematics,
-and the wiring between blocks from the estimate in design/bodpga.spice,
-because the top level is not drawn. signoff words such rows "met on the
-schematic", since two leaves have no layout. Model rows are judged on the
+In the source column, extracted blocks means that all five leaves were
+simulated from their extracted layouts (capacitance only), and the wiring
+between blocks from the estimate in design/bodpga_channel.spice, because
+the top level is not drawn. Model rows are judged on the
 figures of the model in section 6. The column at tt gives the worst value
 at that corner, and the worst column the worst over all corners, codes and
 loads that the row names.
@@ -129,25 +130,25 @@ The table comes from the same run as section 3.
 ==================================================================  ==================  ========  ========  =========================  ================  =======
 Row                                                                 Limit               At tt     Worst     Where                      Source            Kind
 ==================================================================  ==================  ========  ========  =========================  ================  =======
-Gain at 2 MHz against its nominal step, every code                  -1 to 1 dB          -0.1146   0.2689    ff_cold code=7             extracted blocks  binding
-Gain at 2 MHz against its nominal step, every code, mismatch        -1 to 1 dB          -0.2574   -0.2574   tt code=4 sample 8         extracted blocks  binding
--3 dB bandwidth, 20 dB code, 2 pF per output                        at least 8 MHz      14.3      12.47     ss_hot                     extracted blocks  binding
-Input-referred noise at 2 MHz, 20 dB code, source excluded          at most 40 nV/rtHz  26.18     30.19     ss_hot                     extracted blocks  binding
-HD3 at 0.6 Vpp differential output and 2 MHz                        at most -40 dBc     -50.32    -45.77    ss_hot code=0              extracted blocks  binding
-Phase margin of each gm-boost loop                                  at least 45 deg     74.93     72.64     ff_cold cload=0.7p code=4  extracted blocks  binding
-Phase margin of the common-mode loop                                at least 45 deg     59.88     58.77     ff_cold cload=2p code=0    extracted blocks  binding
+Gain at 2 MHz against its nominal step, every code                  -1 to 1 dB          -0.1148   0.2681    ff_cold code=7             extracted blocks  binding
+Gain at 2 MHz against its nominal step, every code, mismatch        -1 to 1 dB          -0.1957   -0.1957   tt code=0 sample 6         extracted blocks  binding
+-3 dB bandwidth, 20 dB code, 2 pF per output                        at least 8 MHz      14.21     12.38     ss_hot                     extracted blocks  binding
+Input-referred noise at 2 MHz, 20 dB code, source excluded          at most 40 nV/rtHz  26.18     30.18     ss_hot                     extracted blocks  binding
+HD3 at 0.6 Vpp differential output and 2 MHz                        at most -40 dBc     -50.33    -45.76    ss_hot code=0              extracted blocks  binding
+Phase margin of each gm-boost loop                                  at least 45 deg     74.51     72.23     ff_cold cload=0.7p code=4  extracted blocks  binding
+Phase margin of the common-mode loop                                at least 45 deg     60.29     59.32     ff_cold cload=2p code=0    extracted blocks  binding
 Supply power at 1.8 V, 27 C, 20 dB code, bias and divider included  at most 1.5 mW      1.087     1.087     tt                         extracted blocks  binding
-Whole PGA from power-up, 2 MHz tone, gain against its step          -1 to 1 dB          -0.1251   -0.1251   tt code=0                  extracted blocks  binding
-Whole PGA from power-up, 2 MHz tone, gain against its step          -1 to 1 dB          -0.1251   0.2682    ff_cold code=7             extracted blocks  binding
-Output common mode settled within 20 mV after the supply ramp       at most 10 us       0.01174   0.03951   ss_cold                    extracted blocks  binding
-Model gain against transistor gain at 2 MHz, every code             -0.3 to 0.3 dB      0.004065  0.006064  ss_cold                    model             binding
-Model gain at 2 MHz against its nominal step, every code            -1 to 1 dB          -0.1162   0.2674    ff_cold                    model             binding
-Model -3 dB bandwidth, 20 dB code, 2 pF per output                  at least 8 MHz      14.23     12.44     ss_hot                     model             binding
+Whole PGA from power-up, 2 MHz tone, gain against its step          -1 to 1 dB          -0.1253   -0.1253   tt code=0                  extracted blocks  binding
+Whole PGA from power-up, 2 MHz tone, gain against its step          -1 to 1 dB          -0.1253   0.2674    ff_cold code=7             extracted blocks  binding
+Output common mode settled within 20 mV after the supply ramp       at most 10 us       0.01406   0.04847   ss_cold                    extracted blocks  binding
+Model gain against transistor gain at 2 MHz, every code             -0.3 to 0.3 dB      0.004117  0.006122  ss_cold                    model             binding
+-3 dB bandwidth, 20 dB code, 2 pF per output                        at least 12 MHz     14.21     12.38     ss_hot                     extracted blocks  stretch
+Input offset from mismatch, before offset cancellation              at most 5 mV        3.665     3.665     tt, sigma of 20 samples    extracted blocks  stretch
+Model gain at 2 MHz against its nominal step, every code            -1 to 1 dB          -0.1164   0.2666    ff_cold                    model             binding
+Model -3 dB bandwidth, 20 dB code, 2 pF per output                  at least 8 MHz      14.14     12.36     ss_hot                     model             binding
 Model input-referred noise at 2 MHz, 20 dB code                     at most 40 nV/rtHz  26.19     30.19     ss_hot                     model             binding
--3 dB bandwidth, 20 dB code, 2 pF per output                        at least 12 MHz     14.3      12.47     ss_hot                     extracted blocks  stretch
-Input offset from mismatch, before offset cancellation              at most 5 mV        2.676     2.676     tt, sigma of 20 samples    extracted blocks  stretch
-Gain at 2 MHz of the 0 dB extension code against 0 dB               -1 to 1 dB          -0.1439   -0.1597   ff_hot code=-1             extracted blocks  stretch
-HD3 of the 0 dB extension code at 0.6 Vpp differential output       at most -40 dBc     -41.29    -36.74    ss_cold code=-1            extracted blocks  stretch
+Gain at 2 MHz of the 0 dB extension code against 0 dB               -1 to 1 dB          -0.1439   -0.1598   ff_hot code=-1             extracted blocks  stretch
+HD3 of the 0 dB extension code at 0.6 Vpp differential output       at most -40 dBc     -41.3     -36.79    ss_cold code=-1            extracted blocks  stretch
 ==================================================================  ==================  ========  ========  =========================  ================  =======
 
 Every binding row is met. The first function row runs at tt alone and the
@@ -161,13 +162,13 @@ takes the largest input of any code.
 
 The curves below are drawn by `make curves` (scripts/curves.py) from one run
 of `signoff run sweeps/curves.toml`, which is not part of CI. That run
-simulates the same netlists as section 3, with the three drawn blocks
-extracted, and holds its points to the specification's limits. Each plot
+simulates the same netlists as section 3, with all five leaves extracted,
+and holds its points to the specification's limits. Each plot
 names its run and says whether it shows transistors or the model.
 
 The gain of every code against frequency at tt and at ss_hot, the corner
-with the least bandwidth, is shown first. The 20 dB code reaches 14.3 MHz
-at tt and 12.5 MHz at ss_hot.
+with the least bandwidth, is shown first. The 20 dB code reaches 14.2 MHz
+at tt and 12.4 MHz at ss_hot.
 
 .. image:: curves/gain_response.png
 
@@ -254,19 +255,19 @@ Parameter           tt      ss_cold  ss_hot  ff_cold  ff_hot
 ==================  ======  =======  ======  =======  ======
 Gm, degen 0 (mS)    0.5319  0.4848   0.4565  0.6329   0.5917
 Gm, degen 1 (mS)    0.1680  0.1527   0.1451  0.1989   0.1884
-f_A, degen 0 (MHz)  139     162      122     166      124
-f_A, degen 1 (MHz)  606     837      718     468      316
+f_A, degen 0 (MHz)  141     164      124     168      125
+f_A, degen 1 (MHz)  668     836      715     598      457
 N                   3.9729  3.9686   3.9682  3.9760   3.9751
 RL,eff 0000 (kOhm)  4.833   5.269    5.434   4.126    4.332
-RL,eff 0001 (kOhm)  3.577   3.925    4.065   3.039    3.197
-RL,eff 0011 (kOhm)  2.657   2.931    3.044   2.250    2.370
+RL,eff 0001 (kOhm)  3.577   3.925    4.066   3.039    3.197
+RL,eff 0011 (kOhm)  2.657   2.931    3.045   2.250    2.370
 RL,eff 0111 (kOhm)  1.974   2.186    2.276   1.667    1.758
 RL,eff 1111 (kOhm)  1.474   1.637    1.707   1.243    1.311
-C_out 0000 (pF)     2.289   2.319    2.331   2.241    2.255
-C_out 0001 (pF)     2.237   2.266    2.278   2.191    2.204
-C_out 0011 (pF)     2.198   2.225    2.237   2.153    2.166
-C_out 0111 (pF)     2.146   2.173    2.184   2.102    2.116
-C_out 1111 (pF)     2.198   2.213    2.220   2.176    2.181
+C_out 0000 (pF)     2.305   2.335    2.347   2.257    2.270
+C_out 0001 (pF)     2.253   2.282    2.294   2.206    2.220
+C_out 0011 (pF)     2.214   2.242    2.253   2.168    2.182
+C_out 0111 (pF)     2.162   2.189    2.200   2.118    2.131
+C_out 1111 (pF)     2.214   2.230    2.236   2.192    2.197
 ==================  ======  =======  ======  =======  ======
 
 Gm and RL,eff move by about 15% over the corners in opposite directions,
@@ -284,11 +285,11 @@ run. The table gives the worst gain difference over the eight codes.
 =======  =====================  ======================  ============================  ======================  ============================
 Corner   Worst gain delta (dB)  Bandwidth, model (MHz)  Bandwidth, transistors (MHz)  Noise, model (nV/rtHz)  Noise, transistors (nV/rtHz)
 =======  =====================  ======================  ============================  ======================  ============================
-tt       +0.0041                14.23                   14.30                         26.19                   26.18
-ss_cold  +0.0061                12.94                   12.97                         26.69                   26.69
-ss_hot   +0.0055                12.44                   12.47                         30.19                   30.19
-ff_cold  +0.0026                17.03                   17.15                         22.49                   22.49
-ff_hot   +0.0031                16.03                   16.14                         25.39                   25.39
+tt       +0.0041                14.14                   14.21                         26.19                   26.18
+ss_cold  +0.0061                12.86                   12.88                         26.69                   26.69
+ss_hot   +0.0055                12.36                   12.38                         30.19                   30.18
+ff_cold  +0.0027                16.92                   17.03                         22.49                   22.48
+ff_hot   +0.0032                15.92                   16.04                         25.39                   25.39
 =======  =====================  ======================  ============================  ======================  ============================
 
 The gains agree within 0.01 dB because Gm N and Z_out are the Norton
@@ -310,11 +311,12 @@ devices' flicker noise, which leads at every corner.
 =============  =====  =======  ======  =======  ======
 Block          tt     ss_cold  ss_hot  ff_cold  ff_hot
 =============  =====  =======  ======  =======  ======
-bodpga_input   15.11  14.03    18.19   11.99    15.82
-bodpga_output  21.38  22.70    24.08   19.02    19.85
-bodpga_cmfb    0.63   0.58     0.75    0.51     0.66
-bodpga_matrix  0.01   0.01     0.01    0.01     0.01
 bodpga_bias    0.01   0.01     0.01    0.00     0.00
+bodpga_cmfb    0.63   0.58     0.75    0.51     0.66
+bodpga_input   15.11  14.03    18.19   11.99    15.82
+bodpga_matrix  0.01   0.01     0.01    0.01     0.01
+bodpga_output  21.37  22.70    24.08   19.02    19.85
+fixture        0.00   0.00     0.00    0.00     0.00
 =============  =====  =======  ======  =======  ======
 
 The common-mode loop and the bias add their noise mostly in common mode,
@@ -323,26 +325,134 @@ which the differential output rejects, and every shunt is off at code 7.
 7 Layout
 --------
 
-The input stage, second stage and load matrix are drawn by
-layout/bodpga_layout.py with klayout.db. Each passes both DRC decks and LVS
-in its own configuration, signoff/BLOCK.toml, whose gain row holds with that
-block extracted at tt, ss_cold and ff_hot. The table gives the figures of
-`signoff run` on each of the three configurations.
+Each leaf is drawn by its own script under layout/ with klayout.db, over a
+module of the unit devices that every block uses. Each passes both DRC decks
+and LVS in its own configuration, signoff/BLOCK.toml, whose row holds with
+that block extracted at tt, ss_cold and ff_hot. The table gives the figures
+of `signoff run` on each of the five configurations.
 
-=============  ==========  =====  =====  ====================================
-Block          Area (um2)  DRC    LVS    Worst gain error, block extracted
-=============  ==========  =====  =====  ====================================
-bodpga_input   1435.9      clean  match  -0.183 dB, ff_hot, code 4
-bodpga_output  2117.3      clean  match  -0.166 dB, ff_hot, code 4
-bodpga_matrix  2715.8      clean  match  -0.169 dB, ff_hot, code 4
-=============  ==========  =====  =====  ====================================
+=============  ==========  =====  =====  ========================  ==========================
+Block          Area (um2)  DRC    LVS    Row, block extracted      Worst figure
+=============  ==========  =====  =====  ========================  ==========================
+bodpga_input   1935.5      clean  match  gain error                -0.183 dB, ff_hot, code 4
+bodpga_output  2499.6      clean  match  gain error                -0.182 dB, ff_hot, code 4
+bodpga_matrix  2715.8      clean  match  gain error                -0.185 dB, ff_hot, code 4
+bodpga_cmfb    2543.9      clean  match  common-mode phase margin  60.0 deg, tt, 2 pF, code 0
+bodpga_bias    1859.6      clean  match  function from power-up    -0.134 dB, ff_hot, code 0
+=============  ==========  =====  =====  ========================  ==========================
 
-The common-mode loop and bias are not drawn, and neither is the top level.
-The picture shows the three blocks from left to right.
+The top level is not drawn. The picture shows the five leaves from left to
+right, each named under it, with a 20 um scale bar.
 
 .. image:: layout.png
 
-8 Reproducing the tables
+8 I/Q pair
+----------
+
+8.1 Description
+~~~~~~~~~~~~~~~
+
+bodpga_iq in design/bodpga_iq.spice is the matched I/Q pair. It holds two
+channels, each the input stage, second stage, load matrix and common-mode
+loop of the core, and one bias block whose vbp, vbn and vref drive gates
+only. Both channels take the same gain pins, so a code sets both gains. The
+pair does not cancel its DC offset yet, and it is not drawn as one macro.
+
+The gain difference between the channels sets the image rejection that the
+pair leaves to the receiver. Each outer segment of RS is 4 x 4 units and
+each RL two parallel strings of nine units, both the core's one resistor
+unit, because a sensitivity run over the device groups showed these two to
+lead the difference. At the 20 dB code the M6:M14 array now leads it.
+
+8.2 Pins
+~~~~~~~~
+
+The table lists the pins of bodpga_iq in the order of the subcircuit.
+
+======  =========  ==============================  ==========================
+Pin     Direction  Level                           Function
+======  =========  ==============================  ==========================
+vdd     supply     1.62 to 1.98 V                  supply
+vss     ground     0 V                             ground and substrate
+inp_i   input      0.9 V common mode, 1 kOhm each  I non-inverting input
+inn_i   input      0.9 V common mode, 1 kOhm each  I inverting input
+inp_q   input      0.9 V common mode, 1 kOhm each  Q non-inverting input
+inn_q   input      0.9 V common mode, 1 kOhm each  Q inverting input
+outp_i  output     vdd/2, 0.7 to 2 pF              I output to the ADC
+outn_i  output     vdd/2, 0.7 to 2 pF              I output to the ADC
+outp_q  output     vdd/2, 0.7 to 2 pF              Q output to the ADC
+outn_q  output     vdd/2, 0.7 to 2 pF              Q output to the ADC
+ibias   input      10 uA into the pin              reference current
+degen   input      0 or vdd, static                degeneration bit, both
+load0   input      0 or vdd, static                first shunt, both
+load1   input      0 or vdd, static                second shunt, both
+load2   input      0 or vdd, static                third shunt, both
+load3   input      0 or vdd, static                fourth shunt, both
+======  =========  ==============================  ==========================
+
+8.3 Characteristics
+~~~~~~~~~~~~~~~~~~~
+
+The pair's rows are the project's own, since the specification gives no
+figures for the pair. The table comes from one run of `signoff run
+signoff/bodpga_iq.toml` at the five corners of section 4, with all five
+leaves of both channels extracted (capacitance only) and the mismatch rows
+at 20 samples of fixed seeds. Each row names the corners where it is judged.
+
+==========================================================  =================  =========  =================  ==============
+Row                                                         Limit              Worst      Where              Corners
+==========================================================  =================  =========  =================  ==============
+Image rejection at 2 MHz, same input on both, every code    at least 35 dB     40.32      ss_cold, code 3    tt, ss_cold
+Sigma of the gain difference at 2 MHz, 20 dB code           at most 0.08 dB    0.0787     ss_cold            tt, ss_cold
+Crosstalk from I to Q at 2 MHz, 20 dB code                  at most -50 dB     -167.2     ss_hot             all five
+Crosstalk from I to Q at 2 MHz, 20 dB code, mismatch        at most -50 dB     -121.5     tt, sample 10      tt
+Supply power at 1.8 V, 27 C, 20 dB code, bias included      at most 3.0 mW     2.119      tt                 tt
+Both channels from power-up, gain against its step          -1 to 1 dB         -0.125     tt, code 0         tt
+Both channels from power-up, gain against its step          -1 to 1 dB         +0.267     ff_cold, code 7    all five
+Image rejection at 2 MHz, stretch                           at least 40 dB     40.32      ss_cold, code 3    tt, ss_cold
+==========================================================  =================  =========  =================  ==============
+
+Image rejection comes from the gain ratio g and the phase difference phi of
+the two channels at 2 MHz, with the same source on both inputs.
+
+.. code-block:: text
+
+   IRR = 10 log10((1 + 2 g cos phi + g^2) / (1 - 2 g cos phi + g^2))
+
+The crosstalk bench drives I alone and feeds both channels through one
+supply line of 1 Ohm and 1 nH, so the shared supply and the shared bias nets
+are the paths between the channels. Without mismatch a tone on I turns into
+no common mode, so the row at every corner reads far below any real
+coupling, and the row with mismatch gives the figure. Coupling through a
+drawn pair and its substrate is not included. The pair's power is that of
+two channels and one bias block, against 1.087 mW for the core with its own
+bias.
+
+8.4 Image rejection against code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives the worst of the 20 samples at each code and corner of the
+same run, as `make irr-plot` prints it.
+
+====  ============  =================
+Code  At tt (dB)    At ss_cold (dB)
+====  ============  =================
+0     40.83         40.67
+1     41.84         41.29
+2     41.61         41.62
+3     41.61         40.32
+4     41.15         40.84
+5     42.21         41.46
+6     42.84         41.76
+7     41.94         40.37
+====  ============  =================
+
+The plot shows every sample. It is drawn by `make irr-plot`
+(scripts/irr_plot.py) from the same run.
+
+.. image:: irr_samples.png
+
+9 Reproducing the tables
 ------------------------
 
 Each table above comes from one command on a clone with the kit and tools
@@ -352,8 +462,10 @@ of the README. The commands are listed below.
 Tables                              Command
 ==================================  =============================================================
 sections 3, 4, 6.3, 6.4 and 6.5     `signoff run signoff/bodpga.toml`, then `make tables`
-section 7                           `signoff run signoff/bodpga_input.toml` and the other two
 section 5                           `make curves`
+section 7                           `signoff run signoff/bodpga_input.toml` and the other four
+section 8.3                         `signoff run signoff/bodpga_iq.toml`
+section 8.4                         `signoff run signoff/bodpga_iq.toml`, then `make irr-plot`
 ==================================  =============================================================
 
 `make tables` prints the tables of sections 3, 4 and 6 with

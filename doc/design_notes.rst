@@ -76,10 +76,11 @@ specification's limits for those rows and is not part of CI.
 The first run, on the schematic before any block was drawn, met every row at
 every crossing. Its worst figures were a gain error of -0.357 dB (ff,
 1.62 V, 85 C, code 4) and a bandwidth of 11.86 MHz (ff, 1.98 V, 85 C, res
-and cap high). The run was repeated on the present design, with the input
-stage, second stage and load matrix simulated from their extracted layouts
-(capacitance only) and the common-mode loop and bias from their schematics.
-The table lists the worst figure of each row at each crossing in that run.
+and cap high). The run was repeated with the input stage, second stage and
+load matrix extracted, and again on the present design, with all five
+leaves simulated from their extracted layouts (capacitance only) after the
+growth of section 4. The table lists the worst figure of each row at each
+crossing in the last run.
 
 .. list-table::
    :header-rows: 1
@@ -93,35 +94,35 @@ The table lists the worst figure of each row at each crossing in that run.
      - pm_cm (deg)
      - Start-up (us)
    * - ss, 1.98 V, -40 C, res and cap high
-     - -0.171 (code 0)
-     - 12.91
+     - -0.172 (code 0)
+     - 12.82
      - -45.3 (code 0)
-     - 74.7
-     - 59.3
-     - 0.025
+     - 74.2
+     - 59.6
+     - 0.026
    * - ff, 1.62 V, 85 C, res and cap low
-     - -0.222 (code 4)
-     - 16.23
+     - -0.223 (code 4)
+     - 16.13
      - -50.9 (code 0)
-     - 75.1
-     - 61.2
-     - 0.000
+     - 74.7
+     - 61.6
+     - 0.001
    * - ss, 1.62 V, -40 C, res and cap low
-     - +0.138 (code 3)
-     - 17.28
-     - -45.3 (code 0)
-     - 73.4
-     - 59.7
+     - +0.137 (code 3)
+     - 17.16
+     - -45.4 (code 0)
+     - 73.0
+     - 60.2
      - 0.000
    * - ff, 1.98 V, 85 C, res and cap high
      - -0.202 (code 0)
-     - 12.16
+     - 12.07
      - -52.8 (code 0)
-     - 76.1
-     - 61.0
-     - 0.047
+     - 75.5
+     - 61.3
+     - 0.048
 
-Every row is met at every crossing in both runs, so no block needed mending
+Every row is met at every crossing in all three runs, so no block needed mending
 and no case was added to a configuration that CI runs. A start-up of
 0.000 us means that the output common mode was already within 20 mV of vref
 when the supply ramp ended. The phase margins are the worst over the eight
@@ -131,9 +132,9 @@ high-supply crossing, where the loop gain is highest, as the plan expected.
 3 Drawn blocks
 --------------
 
-Each entry names a failure met while the input stage, second stage and load
-matrix were drawn by layout/bodpga_layout.py and the core was simulated with
-them extracted, its cause and the fix now in the script and netlists.
+Each entry names a failure met while the leaves were drawn by the scripts
+under layout/ and the core was simulated with them extracted, its cause and
+the fix now in the scripts and netlists.
 
 3.1 Unit origins off the grid
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -205,3 +206,172 @@ corners, and the fourth shunt's gate now sits at the same 5.5% instead of
 extracted, the gain errors lie between -0.244 and +0.269 dB at the five
 corners, the 0 dB extension code between -0.160 and -0.076 dB, and the
 bandwidth is 12.47 MHz at ss_hot, which meets the stretch row.
+
+3.5 Switch declared in another W bin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The degeneration switch MS was declared as one 20 um device and drawn as
+four 5 um fingers. 5 um falls in another W bin of nfet_01v8 than 20 um, so
+the schematic and the extracted runs used different model parameters for
+the same switch. The schematic now declares the four fingers that are drawn.
+
+3.6 Implant gap in the bias block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawing of the bias block left 0.05 um between the psdm of the
+p-tap column beside the vref divider and the psdm of the mirror's p-tap row,
+which KLayout's deck flags as psdm.1. One psdm box now fills the gap.
+
+3.7 Probes lost with the channel level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the core became one channel and the bias, the hd3 bench still probed
+node A and node S as xdut.a_p and xdut.s_p, which now lie inside the
+channel. Every hd3 run of the first whole run failed on the missing
+vectors, and signoff failed the row. The bench probes xdut.xchannel.a_p and
+the like.
+
+4 Matching of the pair
+----------------------
+
+4.1 Sensitivity run
+~~~~~~~~~~~~~~~~~~~
+
+The gain difference between the I and Q channels sets the pair's image
+rejection. `make sensitivity` runs sweeps/sensitivity.py through
+`signoff sim sweeps/sensitivity.toml sensitivity --corner tt,ss_cold`, on
+the schematics with 20 mismatch samples of fixed seeds. For each group of
+devices it turns mismatch off in every other kit device of both channels,
+runs the pair's AC at 2 MHz, and prints the gain and phase differences. The
+shared bias block drives both channels alike and is left out. The table
+gives the sigma of the gain difference in dB for the groups as first sized.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14
+
+   * - Group
+     - tt, code 0
+     - tt, code 7
+     - ss_cold, code 0
+     - ss_cold, code 7
+   * - every device
+     - 0.083
+     - 0.177
+     - 0.094
+     - 0.181
+   * - RS units
+     - 0.060
+     - 0.134
+     - 0.061
+     - 0.136
+   * - M6:M14 array
+     - 0.042
+     - 0.042
+     - 0.048
+     - 0.049
+   * - RL units
+     - 0.020
+     - 0.047
+     - 0.019
+     - 0.047
+   * - load shunts
+     - 0.014
+     - 0.000
+     - 0.013
+     - 0.000
+   * - OTA of the common-mode loop
+     - 0.005
+     - 0.004
+     - 0.028
+     - 0.008
+   * - Rcm units
+     - 0.004
+     - 0.010
+     - 0.004
+     - 0.010
+
+Every other group (M1, IB, the switch, Mc, the output sources, the TGs)
+stays below 0.008 dB. At the 20 dB code the degeneration switch shorts the
+middle segment, so RS is the two outer segments alone, one unit each, and
+their mismatch sets most of the difference.
+
+4.2 Growth of RS and RL
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each outer RS segment became 4 x 4 units of the same size in series and
+parallel, the same resistance with a quarter of the sigma. RL became two
+parallel strings of nine units per side in place of four units and a
+parallel pair, the same 4 1/2 units with about half the sigma. The unit
+stays w = 1, l = 3.6, so every gain still rests on ratios of one resistor.
+Both blocks were redrawn by their scripts, with the RS units of both sides
+interleaved about a common centre in two rows and the RL strings of both
+sides in two rows turned about the centre, and both blocks' configurations
+passed again. The same run after the growth gave these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14
+
+   * - Group
+     - tt, code 0
+     - tt, code 7
+     - ss_cold, code 0
+     - ss_cold, code 7
+   * - every device
+     - 0.069
+     - 0.056
+     - 0.076
+     - 0.064
+   * - RS units
+     - 0.063
+     - 0.021
+     - 0.064
+     - 0.021
+   * - M6:M14 array
+     - 0.057
+     - 0.058
+     - 0.066
+     - 0.067
+   * - RL units
+     - 0.008
+     - 0.020
+     - 0.008
+     - 0.020
+   * - load shunts
+     - 0.014
+     - 0.000
+     - 0.014
+     - 0.000
+   * - OTA of the common-mode loop
+     - 0.004
+     - 0.004
+     - 0.028
+     - 0.008
+   * - Rcm units
+     - 0.003
+     - 0.008
+     - 0.004
+     - 0.008
+
+The M6:M14 array was not changed, yet its figure moved from 0.042 to
+0.057 dB at tt. The new resistors change the order of the devices in the
+netlist and with it each device's draw, so the move is the spread of a
+sigma taken from 20 samples, whose standard error is about 16%. At code 0 the middle segment of RS
+still leads with the array. The M6:M14 array is now the largest group at the
+20 dB code and is the one to grow if more margin is needed.
+
+4.3 The pair extracted
+~~~~~~~~~~~~~~~~~~~~~~
+
+In `signoff run signoff/bodpga_iq.toml`, with every leaf of both channels
+extracted, the sigma of the gain difference at the 20 dB code is 0.071 dB
+at tt and 0.079 dB at ss_cold, against 0.056 and 0.064 dB on the schematic.
+The worst image rejection of the 320 samples is 40.3 dB, at ss_cold and
+code 3, against the 35 dB row and the 40 dB stretch row. The redraw moved
+the core's offset sigma at tt from 2.68 to 3.67 mV in the extracted run.
+The schematic of the design before the growth gives 3.62 mV with the same
+seeds, so the earlier figure was a low draw of 20 samples and not a
+property of the old drawing. The trim range of the offset cancellation is
+to be set from the larger figure.
+

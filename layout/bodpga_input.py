@@ -12,7 +12,8 @@ from units import *
 # ------------------------------------------------------------------------------
 
 def draw_input(layout):
-    """IB row over the M1 quad over the RS row, MS at the row's centre."""
+    """IB row over the M1 quad over the two RA rows over the RM row, MS at
+    the RM row's centre."""
     drawing = Drawing(layout, "bodpga_input")
     box     = drawing.box
 
@@ -22,70 +23,131 @@ def draw_input(layout):
     def trunk(x, y0, y1):
         return box("met3", x - 0.165, y0 - 0.165, x + 0.165, y1 + 0.165)
 
-    def stack(x, y1, y2):
-        """met1 to met3 at x, via1 at y1 and via2 at y2."""
-        via1(drawing, x, y1, "y")
-        box("met2", x - 0.13, min(y1, y2), x + 0.13, max(y1, y2))
-        via2(drawing, x, y2)
-
     # --------------------------------------------------------------------------
-    # Degeneration RS: one row, MS in a gap at its centre
+    # Degeneration RM: one row, MS in a gap at its centre
     # --------------------------------------------------------------------------
 
     # (top head, bottom head) of each resistor, left to right
-    order = [("vss", "vss"), ("m_2", "m_1"), ("s_p", "x_p"), ("m_0", "x_p"),
-             ("m_0", "m_1"), ("m_3", "m_2"), ("m_3", "x_n"), ("s_n", "x_n"),
-             ("m_3", "x_n"), ("vss", "vss")]
-    pitch, gap = 1.4, 3.25
-    xs = [-gap / 2 - 1.0 - pitch * (4 - i) for i in range(5)]
+    order = [("vss", "vss"), ("m_2", "m_1"), ("m_0", "m_1"), ("m_0", "x_p"),
+             ("m_3", "x_n"), ("m_3", "x_n"), ("m_3", "m_2"), ("vss", "vss")]
+    pitch, gap, row_gap = 1.4, 3.25, 0.4
+    xs = [-gap / 2 - 1.0 - pitch * (3 - i) for i in range(4)]
     xs += [-x - 1.0 for x in reversed(xs)]
     for x in xs:
         resistor(drawing, x, 0, 3.6, implants=False)
-    top    = resistor_length(3.6)
-    centre = [x + 0.5 for x in xs]
-    for x0, x1 in ((xs[0], xs[4] + 1.0), (xs[5], xs[9] + 1.0)):
-        resistor_implants(drawing, x0, 0, x1, top)
+    top     = resistor_length(3.6)
+    centre  = [x + 0.5 for x in xs]
+    y_lower = top + row_gap
+
+    # Run the implants up to the RA rows, since a gap between theirs and
+    # these would be under the psdm and npc spacing.
+    for x0, x1 in ((xs[0], xs[3] + 1.0), (xs[4], xs[7] + 1.0)):
+        resistor_implants(drawing, x0, 0, x1, y_lower)
 
     # Bus levels over the bottom heads and the top heads
     b_m, b_xp, b_xn = 0.50, 1.30, 1.85
-    t_m, t_s        = 6.10, 7.35
+    t_m             = 6.10
 
     # Adjacent heads of one net
-    for i in range(9):
+    for i in range(7):
         for side, (y0, y1) in ((0, (6.60, 6.90)), (1, (0.90, 1.20))):
-            if order[i][side] == order[i + 1][side] != "vss" and i != 4:
+            if order[i][side] == order[i + 1][side] != "vss" and i != 3:
                 box("met1", centre[i] - 0.13, y0, centre[i + 1] + 0.13, y1)
 
     # Dummies to p-taps at both ends
-    # Keep each p-tap 0.7 from the poly, so that its psdm clears the row's.
-    for index, sign in ((0, -1), (9, 1)):
+    # Keep each p-tap 0.7 from the poly, so that its psdm clears the row's,
+    # and end it 0.7 below the RA rows for the same reason.
+    for index, sign in ((0, -1), (7, 1)):
         edge  = xs[index] + (0.0 if sign < 0 else 1.0)
         tap_x = edge + sign * (0.7 + 0.205)
-        tap(drawing, tap_x - 0.205, 0, tap_x + 0.205, top, "p")
+        tap(drawing, tap_x - 0.205, 0, tap_x + 0.205, y_lower - 0.7, "p")
         drawing.label("met1", tap_x, top / 2, "vss")
         for y0, y1 in ((6.60, 6.90), (0.90, 1.20)):
             box("met1", min(tap_x, centre[index]) - 0.13, y0,
                 max(tap_x, centre[index]) + 0.13, y1)
 
-    # m_1, m_3 and the m_2 link over RM_3
-    for i, level in ((1, b_m), (4, b_m), (6, t_m), (8, t_m), (1, t_m)):
-        via1(drawing, centre[i], level, "y")
-    bar(centre[1] - 0.13, centre[4] + 0.13, b_m)
-    bar(centre[6] - 0.13, centre[8] + 0.13, t_m)
-    bar(centre[1] - 0.13, centre[5] + 0.185, t_m)
-    via2(drawing, centre[5], t_m)
-    stack(centre[5], b_m, -0.10)
-    trunk(centre[5], -0.10, t_m)
+    # m_2 from the top of RM_2 to the bottom of RM_3
+    via1(drawing, centre[1], t_m, "y")
+    via1(drawing, centre[6], b_m, "y")
+    bar(centre[1] - 0.13, centre[6] + 0.13, t_m)
+    box("met2", centre[6] - 0.13, b_m, centre[6] + 0.13, t_m)
 
     # Switch MS, x_p and x_n on bars of equal length
     ms = mos(drawing, -mos_width(0.15, 4) / 2, 0.9, "n", 5, 0.15, 4,
              gate="bottom")
     via1(drawing, centre[3], b_xp, "y")
-    via1(drawing, centre[6], b_xn, "y")
+    via1(drawing, centre[4], b_xn, "y")
     bar(centre[3] - 0.13, ms.strips[4] + 0.13, b_xp)
-    bar(ms.strips[0] - 0.13, centre[6] + 0.13, b_xn)
+    bar(ms.strips[0] - 0.13, centre[4] + 0.13, b_xn)
     for k, strip in enumerate(ms.strips):
         via1(drawing, strip, b_xn if k % 2 else b_xp, "y")
+
+    # --------------------------------------------------------------------------
+    # Degeneration RA: two rows over the RM row, RAp and RAn interdigitated
+    # --------------------------------------------------------------------------
+    # Both rows, left to right:
+    #   x n p p n p n n p n p p n p n n p x
+    # p RAp, n RAn, x dummy. An s column holds step 0 of its side over
+    # step 3, an m column step 1 over step 2, so that s and x meet in the
+    # gap between the rows and each m column joins its middle node there.
+    # The columns mirror about the centre with p and n swapped, and each
+    # kind of column of each side has the array's centroid.
+
+    # (top head, bottom head) in the upper and the lower row of each kind
+    kinds   = {"ps": (("rap_0", "s_p"),   ("x_p",   "rap_2")),
+               "pm": (("rap_0", "rap_1"), ("rap_1", "rap_2")),
+               "ns": (("ran_2", "s_n"),   ("x_n",   "ran_0")),
+               "nm": (("ran_2", "ran_1"), ("ran_1", "ran_0"))}
+    columns = ["nm", "pm", "pm", "nm", "ps", "ns", "ns", "ps",
+               "ns", "ps", "ps", "ns", "pm", "nm", "nm", "pm"]
+    y_upper = y_lower + top + row_gap
+    ra_top  = y_upper + top
+    ra_x    = [pitch * (k - 7.5) for k in range(16)]
+
+    # Bar of each net over the heads that reach it, p and n mirrored about
+    # the gap between the rows
+    bars = {"rap_0": y_upper + 6.16, "ran_2": y_upper + 6.71,
+            "s_p":   y_upper + 1.60, "s_n":   y_upper + 1.05,
+            "rap_1": y_upper + 0.50, "ran_1": y_lower + 7.26,
+            "x_n":   y_lower + 6.71, "x_p":   y_lower + 6.16,
+            "ran_0": y_lower + 1.05, "rap_2": y_lower + 1.60}
+
+    # Units, with a via down from each bar to the heads under it
+    via_x = {net: [] for net in bars}
+    for x, kind in zip(ra_x, columns):
+        for y, heads in zip((y_upper, y_lower), kinds[kind]):
+            unit = resistor(drawing, x - 0.5, y, 3.6, implants=False)
+            for pad, net in zip((unit.high, unit.low), heads):
+                if pad[1] < bars[net] < pad[3]:
+                    via1(drawing, x, bars[net], "y")
+                    via_x[net].append(x)
+
+        # Middle node of an m column
+        if kinds[kind][0][1] == kinds[kind][1][0]:
+            box("met1", x - 0.13, y_lower + top - 0.2, x + 0.13,
+                y_upper + 0.2)
+    for net, level in bars.items():
+        bar(min(via_x[net]) - 0.13, max(via_x[net]) + 0.13, level)
+
+    # Dummies to p-taps at both ends
+    for sign in (-1, 1):
+        x     = sign * pitch * 8.5
+        tap_x = x + sign * (0.5 + 0.7 + 0.205)
+        tap(drawing, tap_x - 0.205, y_lower, tap_x + 0.205, ra_top, "p")
+        drawing.label("met1", tap_x, y_upper - row_gap / 2, "vss")
+        for y in (y_lower, y_upper):
+            resistor(drawing, x - 0.5, y, 3.6, implants=False)
+            for y0, y1 in ((6.60, 6.90), (0.90, 1.20)):
+                box("met1", min(tap_x, x) - 0.13, y + y0,
+                    max(tap_x, x) + 0.13, y + y1)
+    resistor_implants(drawing, -pitch * 8.5 - 0.5, y_lower,
+                      pitch * 8.5 + 0.5, ra_top)
+
+    # x_p and x_n down to the MS bars, each over a unit of its own side
+    for net, level, x in (("x_p", b_xp, ra_x[7]), ("x_n", b_xn, ra_x[8])):
+        via2(drawing, x, level)
+        via2(drawing, x, bars[net])
+        trunk(x, level, bars[net])
 
     # --------------------------------------------------------------------------
     # Inverter for degen_b, below MS
@@ -122,9 +184,9 @@ def draw_input(layout):
     width   = mos_width(0.5, 1)
     step    = width + 0.6
     left    = -(4 * width + 3 * 0.6) / 2
-    y_low   = top + 1.0
+    y_low   = ra_top + 1.0
     y_up    = y_low + finger + 2 * 0.51 + 1.3
-    trunk_x = {"a_p": -5.7, "a_n": 5.7, "s_p": centre[2], "s_n": centre[7]}
+    trunk_x = {"a_p": -5.7, "a_n": 5.7, "s_p": ra_x[4], "s_n": ra_x[11]}
 
     # Rows with their strap side and bus levels above the diff, p and n
     # levels swapped between the rows
@@ -183,10 +245,10 @@ def draw_input(layout):
         drawing.label("met1", sign * 5.305, (y_low + quad_top) / 2, "vss")
 
     # Node S down to RAp and RAn
-    for net, index in (("s_p", 2), ("s_n", 7)):
-        stack(centre[index], t_s, t_s + 0.55)
-        trunk(centre[index], t_s + 0.55, y_up + rows[0][3][net])
-        drawing.label("met3", centre[index], y_low - 0.5, net)
+    for net in ("s_p", "s_n"):
+        via2(drawing, trunk_x[net], bars[net])
+        trunk(trunk_x[net], bars[net], y_up + rows[0][3][net])
+        drawing.label("met3", trunk_x[net], y_low - 0.5, net)
 
     # --------------------------------------------------------------------------
     # IB sources: ABBAABBAAB, two fingers each, dummies at both ends
@@ -234,8 +296,8 @@ def draw_input(layout):
     box("lvtn", -edge - LVTN, y_ib - 0.53 - LVTN, edge + LVTN, y_ib + 4 + LVTN)
     box("nwell", -edge - WELL, y_ib - 0.71, edge + WELL, y_tap + 0.41 + WELL)
 
-    # vdd down the right side to MIp
-    vdd_x = 10.0
+    # vdd down the right side to MIp, clear of the RA rows
+    vdd_x = 14.3
     via1(drawing, vdd_x, rail_y, "x")
     box("met2", vdd_x - 0.13, rail_y, vdd_x + 0.13, rail_y + 0.55)
     via2(drawing, vdd_x, rail_y + 0.55)

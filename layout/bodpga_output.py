@@ -13,7 +13,7 @@ from units import *
 
 def draw_output(layout):
     """Second stage, from the bottom up: the M6 and M14 array, the Mc
-    cascodes, the MP sources in their n-well, and the resistor row.
+    cascodes, the MP sources in their n-well, and the two resistor rows.
     met2 buses run along x over each row, met3 risers join the rows."""
     drawing = Drawing(layout, "bodpga_output")
     box     = drawing.box
@@ -137,8 +137,8 @@ def draw_output(layout):
     # MP sources in the n-well
     # --------------------------------------------------------------------------
     # Units of pfet_01v8_lvt w=2x5 l=0.5, sp | out | sp, as ABBAABBA at
-    # the cascodes' pitch. The n-tap above them also takes the resistors'
-    # vdd heads.
+    # the cascodes' pitch. The n-tap above them also takes the vdd heads of
+    # resistor row 0.
     p_x0    = snap(centre - 4 * c_pitch + (c_pitch - c_width) / 2)
     p_x1    = p_x0 + 7 * c_pitch + c_width
     y_p     = y_c + 13.9
@@ -172,70 +172,104 @@ def draw_output(layout):
         y_n + 0.41 + WELL)
 
     # --------------------------------------------------------------------------
-    # Resistor row
+    # Resistor rows
     # --------------------------------------------------------------------------
-    # res_high_po w=1 l=3.6 at a 1.4 pitch:
-    #   x P P x p n n p p n n p p n n p x N N x
-    # P and N the RD pairs, p and n the RL units (common centroid), x dummy.
-    # The k-th RL unit of a side in the row is chain unit order[k] of
-    # vdd - 0 - 1 - 2 - 3 - (4 || 5) - out; the heads below and above
-    # reach met2 tracks under and over the row.
-    r_x0   = centre - 13.8
-    y_r    = y_n + 3.6
-    y_top  = y_r + resistor_length(3.6)
-    rl     = (("vdd", "rl{}_0"), ("rl{}_1", "rl{}_0"), ("rl{}_1", "rl{}_2"),
-              ("rl{}_3", "rl{}_2"), ("rl{}_3", "out{}"), ("rl{}_3", "out{}"))
-    rd     = (("vdd", "rd{}_0"), ("sp_{}", "rd{}_0"))
-    order  = {"p": (0, 1, 4, 5, 2, 3), "n": (0, 1, 4, 5, 2, 3),
-              "P": (0, 1), "N": (1, 0)}
-    below  = {"rlp_1": 0, "rln_1": 1, "rlp_3": 2, "rln_3": 3, "sp_p": 4,
-              "sp_n": 4}
-    above  = {"outp": 0, "outn": 1, "rlp_0": 2, "rlp_2": 2, "rln_0": 3,
-              "rln_2": 3}
-    track  = {net: y_r - 0.5 - 0.6 * k for net, k in below.items()}
-    track.update({net: y_top + 0.5 + 0.6 * k for net, k in above.items()})
-    reach  = {"outp": [centre - 2.475], "outn": [centre + 2.475],
-              "sp_p": [centre - 7.425], "sp_n": [centre + 7.425]}
-    taps  += (ptap(y_top + 2.55),)
-    heads  = {}
-    count  = dict.fromkeys(order, 0)
+    # res_high_po w=1 l=3.6 at a 1.4 pitch, in two rows:
+    #   row 1   x P n p p n n p p n n p p n n p p n n p N x
+    #   row 0   x P p n n p p n n p p n n p p n n p p n N x
+    # P and N the RD pairs, one unit in each row, p and n the RL units, x
+    # dummy. Row 1's RL units are row 0's turned about the centre, so both
+    # sides share the rows' centroid. Each row holds one string of nine
+    # units a side, which runs from vdd through the RL positions (0 to 17
+    # from the left) in chain order and ends at the row's centre. Row 0 has
+    # its vdd heads below and its outputs above, row 1 the reverse, so that
+    # all four output heads meet in the gap between the rows.
+    # Row 0 sits 3.6 over the n-tap, which holds the output pins in place
+    # and leaves two of the five tracks below it free.
+    r_x0   = centre - 15.2
+    length = resistor_length(3.6)
+    y_r    = (y_n + 3.6, y_n + 3.6 + length + 2.2)   # three tracks between
+    y_top  = tuple(y + length for y in y_r)
+    rows   = ("xPpnnppnnppnnppnnppnNx", "xPnppnnppnnppnnppnnpNx")
+    chain  = ((16, 15, 12, 11, 0, 3, 4, 7, 8), (1, 2, 5, 6, 17, 14, 13, 10, 9))
 
-    for i, kind in enumerate("xPPxpnnppnnppnnpxNNx"):
-        unit = resistor(drawing, r_x0 + i * 1.4, y_r, 3.6, implants=False)
-        xc   = (unit.low[0] + unit.low[2]) / 2
+    # Nets of the lower and upper head of every unit. Heads alternate along
+    # a string, whose vdd end is below in row 0 and above in row 1.
+    ends = {(0, 1):  ("sp_p", "rdp_0"), (1, 1):  ("rdp_0", "vdd"),
+            (0, 20): ("sp_n", "rdn_0"), (1, 20): ("rdn_0", "vdd")}
+    for r in (0, 1):
+        for side, order in (("p", chain[r]), ("n", chain[1 - r])):
+            nets = (["vdd"] + [f"rl{side}_{r}_{k}" for k in range(8)]
+                    + ["out" + side])
+            for k, position in enumerate(order):
+                pair = (nets[k], nets[k + 1])
+                ends[r, position + 2] = pair if k % 2 == r else pair[::-1]
 
-        # Dummy heads on the p-tap above
-        if kind == "x":
-            box("met1", xc - half, unit.low[1], xc + half, taps[-1])
-            continue
+    # Tracks below row 0, in the gap and above row 1, counted from the row.
+    # Each side takes the near track in one row and the far one in the other;
+    # nets with no track join neighbouring heads in met1.
+    below  = [y_r[0] - 0.5 - 0.6 * k for k in range(5)]
+    gap    = [y_top[0] + 0.5 + 0.6 * k for k in range(3)]
+    above  = [y_top[1] + 0.5 + 0.6 * k for k in range(3)]
+    track  = {(0, "sp_p"): below[4], (0, "sp_n"): below[4],
+              (0, "outp"): gap[0],   (0, "outn"): gap[0],
+              (1, "outn"): gap[1],   (1, "outp"): gap[2],
+              (1, "vdd"):  above[2]}
+    for side, near, far in (("p", 0, 1), ("n", 1, 0)):
+        for k in (1, 3):
+            track[0, f"rl{side}_0_{k}"] = below[near]
+            track[1, f"rl{side}_1_{k}"] = above[far]
+        for k in (4, 6):
+            track[0, f"rl{side}_0_{k}"] = gap[0]
+            track[1, f"rl{side}_1_{k}"] = gap[2]
+    riser_x = {"outp": centre - 1.4, "outn": centre + 1.4,
+               "sp_p": centre - 7.425, "sp_n": centre + 7.425, "vdd": centre}
+    reach   = {(net, y): [riser_x[net]] for (_, net), y in track.items()
+               if net in riser_x}
+    taps   += (ptap(above[2] + 0.25),)
+    joined  = {}
 
-        # Heads to their tracks
-        chain = rl if kind.islower() else rd
-        nets  = chain[order[kind][count[kind]]]
-        count[kind] += 1
-        low, high = (net.format(kind.lower()) for net in nets)
-        if low == "vdd":
-            box("met1", xc - half, vdd_y, xc + half, unit.low[3])
-        else:
-            stub(xc, unit.low[3], track[low])
-            reach.setdefault(low, []).append(xc)
-        if high in track:
-            stub(xc, unit.high[1], track[high])
-            reach.setdefault(high, []).append(xc)
-        heads.setdefault(high, []).append(unit.high)
-    resistor_implants(drawing, r_x0, y_r, r_x0 + 19 * 1.4 + 1, y_top)
+    for r, pattern in enumerate(rows):
+        for i, kind in enumerate(pattern):
+            unit = resistor(drawing, r_x0 + i * 1.4, y_r[r], 3.6,
+                            implants=False)
+            xc   = (unit.low[0] + unit.low[2]) / 2
+
+            # Dummy heads on the p-tap above
+            if kind == "x":
+                box("met1", xc - half, unit.low[1], xc + half, taps[-1])
+                continue
+
+            # Heads to their tracks, to the n-tap, or to a neighbour
+            heads = (unit.low, unit.high)
+            for upper, (head, net) in enumerate(zip(heads, ends[r, i])):
+                if (r, net) in track:
+                    y = track[r, net]
+                    stub(xc, head[3] if y < head[1] else head[1], y)
+                    reach.setdefault((net, y), []).append(xc)
+                elif net == "vdd":
+                    box("met1", xc - half, vdd_y, xc + half, head[3])
+                else:
+                    joined.setdefault(net, []).append((r, head, upper))
+        resistor_implants(drawing, r_x0, y_r[r], r_x0 + 21 * 1.4 + 1,
+                          y_top[r])
 
     # Tracks
-    for net, xs in reach.items():
-        bus(min(xs) - 0.25, max(xs) + 0.25, track[net])
-    for net in ("outp", "outn"):
-        drawing.label("met2", sum(reach[net]) / len(reach[net]), track[net],
-                      net)
+    for (net, y), xs in reach.items():
+        bus(min(xs) - 0.25, max(xs) + 0.25, y)
 
-    # RD pairs, joined head to head in met1
-    for net in ("rdp_0", "rdn_0"):
-        left, right = heads[net]
-        box("met1", left[0], left[3] - 0.3, right[2], left[3])
+    # Output pins keep their fixed places across redraws of the rows
+    drawing.label("met2", centre - 0.825, gap[0], "outp")
+    drawing.label("met2", centre + 0.825, gap[1], "outn")
+
+    # Neighbours in a row join at their outer ends, RD units across the gap
+    for (r0, first, upper), (r1, second, _) in joined.values():
+        if r0 != r1:
+            box("met1", first[0], first[1], first[2], second[3])
+        elif upper:
+            box("met1", first[0], first[3] - 0.3, second[2], first[3])
+        else:
+            box("met1", first[0], first[1], second[2], first[1] + 0.3)
 
     # --------------------------------------------------------------------------
     # Risers
@@ -245,11 +279,15 @@ def draw_output(layout):
     riser(centre + 6.6, y0 + lane["s_n"], y1 + lane["s_n"])
     riser(centre - 9.9, y0 + lane["d_p"], y1 + lane["d_p"], y_c + c_lane["d_p"])
     riser(centre + 9.9, y0 + lane["d_n"], y1 + lane["d_n"], y_c + c_lane["d_n"])
-    for side, sign in (("p", -1), ("n", 1)):
-        riser(centre + sign * 2.475, y_c + c_lane["out" + side],
-              y_p + p_lane["out" + side], track["out" + side])
-        riser(centre + sign * 7.425, y_p + p_lane["sp_" + side],
-              track["sp_" + side])
+    for side in ("p", "n"):
+        out, source = "out" + side, "sp_" + side
+        riser(riser_x[out], y_c + c_lane[out], y_p + p_lane[out],
+              track[0, out], track[1, out])
+        riser(riser_x[source], y_p + p_lane[source], track[0, source])
+
+    # vdd heads of row 1 through their track above
+    via1(drawing, riser_x["vdd"], vdd_y)
+    riser(riser_x["vdd"], vdd_y, track[1, "vdd"])
 
     # vss joins every p-tap row at both ends
     for x in (0.4, edge - 0.4):

@@ -54,16 +54,18 @@ BLOCK_C_OUT   = 2.3e-12      # F
 
 # Device noise at the output, V/rtHz, with the blocks they add up to
 NOISE_DEVICES = [
-    ("onoise.m.xdut.xinput.xm1p_0.msky130_fd_pr__nfet_01v8_lvt",    3e-9),
-    ("onoise.m.xdut.xinput.xm1p_0.msky130_fd_pr__nfet_01v8_lvt.id", 2.9e-9),
-    ("onoise.m.xdut.xoutput.xm6p_0.msky130_fd_pr__nfet_01v8",       2.4e-9),
-    ("onoise_r.xdut.xoutput.xrlp_0.rbody",                           3.2e-9),
-    ("onoise_r.xdut.xoutput.xrlp_0.rbody_thermal",                   3.2e-9),
-    ("onoise_r.xdut.xmatrix.xr0p_0.rbody",                           1e-10),
-    ("onoise_r.xfix.rbias",                                          2e-12)]
+    ("onoise.m.xdut.xchannel.xinput.xm1p_0.msky130_fd_pr__nfet_01v8_lvt",    3e-9),
+    ("onoise.m.xdut.xchannel.xinput.xm1p_0.msky130_fd_pr__nfet_01v8_lvt.id", 2.9e-9),
+    ("onoise.m.xdut.xchannel.xoutput.xm6p_0.msky130_fd_pr__nfet_01v8",       2.4e-9),
+    ("onoise_r.xdut.xchannel.xoutput.xrlp_0_0.rbody",                         3.2e-9),
+    ("onoise_r.xdut.xchannel.xoutput.xrlp_0_0.rbody_thermal",                 3.2e-9),
+    ("onoise_r.xdut.xchannel.xmatrix.xr0p_0.rbody",                           1e-10),
+    ("onoise.m.xdut.xbias.xmn0_0.msky130_fd_pr__nfet_01v8",                   5e-11),
+    ("onoise_r.xfix.rbias",                                                   2e-12)]
 NOISE_BLOCKS  = {"bodpga_input":  3e-9,
                  "bodpga_output": 4e-9,
                  "bodpga_matrix": 1e-10,
+                 "bodpga_bias":   5e-11,
                  "fixture":       2e-12}
 
 # Startup as (time, vcm), settling at 0.9 V with a late dip below the band
@@ -83,6 +85,19 @@ STARTUP = [(0.0,      0.0),
            (19.5e-6,  0.9),
            (20e-6,    0.9)]
 STARTUP_SETTLE_US = 5.2      # from the ramp end at 1 us, lower edge 0.88 V
+
+# I/Q pair: Q against I as a gain ratio and a phase in degrees
+PAIR_GAIN_DB      = 20.0
+PAIR_POLE_HZ      = 12e6
+PAIR_VIN          = 0.5 * np.exp(1j * np.radians(30))
+IRR_GAIN_RATIO    = 1.01       # about 46 dB of image rejection
+IRR_PHASE_DEG     = -1.0       # about 41 dB of image rejection
+CROSSTALK_DB      = -80.0
+CROSSTALK_PHASE   = 1.0        # rad
+
+FUNCTION_IQ_CODE    = 0
+FUNCTION_IQ_GAIN_DB = (2.3, 2.9)     # I and Q
+FUNCTION_IQ_TONE    = 0.1            # V peak at each input
 
 
 # ------------------------------------------------------------------------------
@@ -268,6 +283,80 @@ def write_bad(folder):
 
 
 # ------------------------------------------------------------------------------
+# Pair folders
+# ------------------------------------------------------------------------------
+
+def pair_gain(frequency):
+    return 10 ** (PAIR_GAIN_DB / 20) / (1 + 1j * frequency / PAIR_POLE_HZ)
+
+
+def pair_text(frequency, ratio):
+    """Both channels' outputs from one input, Q as ratio times I."""
+    vin    = np.full(len(frequency), PAIR_VIN)
+    vout_i = pair_gain(frequency) * vin
+    return wrdata_text("frequency", frequency,
+                       [("vout_i", vout_i), ("vout_q", ratio * vout_i),
+                        ("vin", vin)])
+
+
+def deck_sweep():
+    """The three points of the pair's AC decks, the middle one on 2 MHz."""
+    return np.array([1.98e6, 2e6, 2.02e6])
+
+
+def function_iq_text(gain_q_db=FUNCTION_IQ_GAIN_DB[1]):
+    early = np.array([0.0, 2e-6, 4e-6, 6e-6, 8e-6])
+    steps = FUNCTION_PERIODS * FUNCTION_POINTS
+    late  = FUNCTION_START + np.arange(steps + 1) / (FUNCTION_POINTS
+                                                    * TONE_HZ)
+    time  = np.concatenate((early, late))
+    phase = 2 * np.pi * TONE_HZ * time
+
+    # Early points carry a wrong gain, so a wrong start shows
+    vin_i  = FUNCTION_IQ_TONE * np.sin(phase)
+    vin_q  = FUNCTION_IQ_TONE * np.cos(phase)
+    gain_i = np.where(time < FUNCTION_START, 3.0,
+                      10 ** (FUNCTION_IQ_GAIN_DB[0] / 20))
+    gain_q = np.where(time < FUNCTION_START, 3.0, 10 ** (gain_q_db / 20))
+    vout_i = 0.01 + FUNCTION_IQ_TONE * gain_i * np.sin(phase - 0.7)
+    vout_q = -0.01 + FUNCTION_IQ_TONE * gain_q * np.cos(phase - 0.7)
+    return wrdata_text("time", time, [("vout_i", vout_i), ("vout_q", vout_q),
+                                      ("vin_i", vin_i), ("vin_q", vin_q)])
+
+
+def write_pair(folder):
+    write(os.path.join(folder, "pair_gain"), "irr.dat",
+          pair_text(sweep(1e6, 4e6, 20), IRR_GAIN_RATIO))
+    write(os.path.join(folder, "pair_phase"), "irr.dat",
+          pair_text(deck_sweep(), np.exp(1j * np.radians(IRR_PHASE_DEG))))
+
+    good = os.path.join(folder, "pair_good")
+    write(good, "crosstalk.dat", pair_text(
+        deck_sweep(), 10 ** (CROSSTALK_DB / 20) * np.exp(1j * CROSSTALK_PHASE)))
+    write(good, "function_iq.dat", function_iq_text())
+
+    equal = os.path.join(folder, "pair_equal")
+    write(equal, "irr.dat", pair_text(deck_sweep(), 1.0))
+    write(equal, "crosstalk.dat", pair_text(deck_sweep(), 0.0))
+
+
+def write_pair_bad(folder):
+    text   = pair_text(deck_sweep(), 1.01)
+    header = text.split("\n")[0]
+    fields = text.split("\n")[2].split()
+
+    write(os.path.join(folder, "pair_garbled"), "irr.dat",
+          replace_line(text, 2, " " + "  ".join(fields[:6])))
+    write(os.path.join(folder, "pair_nan"), "irr.dat",
+          replace_line(text, 2, " " + "  ".join(fields[:3] + ["nan"]
+                                                + fields[4:])))
+    write(os.path.join(folder, "pair_no_q"), "crosstalk.dat",
+          replace_line(text, 0, header.replace("vout_q", "v(outq)")))
+    write(os.path.join(folder, "pair_dead_q"), "function_iq.dat",
+          function_iq_text(gain_q_db=-400.0))
+
+
+# ------------------------------------------------------------------------------
 # Reader cases
 # ------------------------------------------------------------------------------
 
@@ -383,6 +472,8 @@ def write_all(folder):
     write_reader(os.path.join(folder, "reader"))
     write_blocks(os.path.join(folder, "blocks"))
     write_blocks_bad(folder)
+    write_pair(folder)
+    write_pair_bad(folder)
 
 
 if __name__ == "__main__":

@@ -12,10 +12,17 @@ device M6 is copied four times into the output branch, so the differential
 gain is N (RL || RLd/2) / (n RS/2) with N = 4. An lvt cascode with its gate on
 the input holds the copy at M6's drain voltage at every corner.
 
+The IP comes at two levels. bodpga is the specified core, one channel with
+its bias. bodpga_iq is the matched I/Q pair, two channels on one shared bias,
+whose rows of image rejection, crosstalk, power and function are the
+project's own. The pair does not cancel its DC offset yet.
+
 ## 1 Block diagram
 
-The core has five blocks, one SPICE subcircuit each under design/, joined by
-design/bodpga.spice.
+The core has five blocks, one SPICE subcircuit each under design/.
+design/bodpga_channel.spice joins the input stage, second stage, load matrix
+and common-mode loop of one channel, and design/bodpga.spice adds the bias
+block to one channel.
 
 ```
                  vdd           ibias (10 uA in)
@@ -54,89 +61,155 @@ The gain codes are set by static pins. The table lists them.
 Code -1 is an extension below the specified range, judged by stretch rows of
 the project's own.
 
+The pair, design/bodpga_iq.spice, holds two channels and one bias block.
+vbp, vbn and vref drive gates only, so the channels share them at no cost in
+DC and see the same references. Both channels take the same gain pins.
+
+```
+                            ibias (10 uA in)
+                                  |
+                          +---------------+
+                          |  bodpga_bias  |
+                          +---------------+
+                            vbp  vbn  vref
+                   +--------------+--------------+
+                   v                             v
+          +-----------------+           +-----------------+
+ inp_i -->| bodpga_channel  |--> outp_i | bodpga_channel  |--> outp_q
+ inn_i -->| I: input, output|--> outn_i | Q: input, output|--> outn_q
+          | matrix, cmfb    |           | matrix, cmfb    |<-- inp_q
+          +-----------------+           +-----------------+<-- inn_q
+                   ^                             ^
+                   +------ degen, load[3:0] -----+
+```
+
 ## 2 Results
+
+### 2.1 The core
 
 The figures below come from one run of `signoff run signoff/bodpga.toml` at
 its five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) with the benches
-under benches/. The input stage, second stage and load matrix are simulated
-from their extracted layouts (capacitance only), and the common-mode loop and
-bias from their schematics, which are not drawn. The wiring between blocks is
-an estimate in design/bodpga.spice, since the top level is not drawn either.
-signoff words these rows "met on the schematic" because two leaves have no
-layout. The model rows are judged on the figures of bodpga/model.py, whose
-parameters come from the block testbenches under benches/blocks/ in the same
-run and at the same corner.
+under benches/. All five leaves are simulated from their extracted layouts
+(capacitance only). The wiring between blocks is an estimate in
+design/bodpga_channel.spice, since the top level is not drawn. The model
+rows are judged on the figures of bodpga/model.py, whose parameters come
+from the block testbenches under benches/blocks/ in the same run and at the
+same corner.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Gain error, every code | within 1.0 dB | +0.269 dB | ff_cold, code 7 | met |
-| Gain error, 8 mismatch samples | within 1.0 dB | -0.257 dB | tt, code 4 | met |
-| Bandwidth, 20 dB code, 2 pF | at least 8 MHz | 12.47 MHz | ss_hot | met |
+| Gain error, every code | within 1.0 dB | +0.268 dB | ff_cold, code 7 | met |
+| Gain error, 8 mismatch samples | within 1.0 dB | -0.196 dB | tt, code 0 | met |
+| Bandwidth, 20 dB code, 2 pF | at least 8 MHz | 12.38 MHz | ss_hot | met |
 | Input-referred noise at 2 MHz | at most 40 nV/rtHz | 30.2 nV/rtHz | ss_hot | met |
 | HD3 at 0.6 Vpp, codes 0 and 7 | at most -40 dBc | -45.8 dBc | ss_hot, code 0 | met |
-| Phase margin, gm-boost loops | at least 45 deg | 72.6 deg | ff_cold, 0.7 pF, code 4 | met |
-| Phase margin, common-mode loop | at least 45 deg | 58.8 deg | ff_cold, 2 pF, code 0 | met |
+| Phase margin, gm-boost loops | at least 45 deg | 72.2 deg | ff_cold, 0.7 pF, code 4 | met |
+| Phase margin, common-mode loop | at least 45 deg | 59.3 deg | ff_cold, 2 pF, code 0 | met |
 | Power at tt | at most 1.5 mW | 1.087 mW | tt | met |
 | Function from power-up at tt | within 1.0 dB | -0.125 dB | tt, code 0 | met |
-| Function from power-up | within 1.0 dB | +0.268 dB | ff_cold, code 7 | met |
-| Start-up of the output common mode | at most 10 us | 0.040 us | ss_cold | met |
+| Function from power-up | within 1.0 dB | +0.267 dB | ff_cold, code 7 | met |
+| Start-up of the output common mode | at most 10 us | 0.048 us | ss_cold | met |
 | Model against transistors, every code | within 0.3 dB | +0.006 dB | ss_cold | met |
 | Model gain error, every code | within 1.0 dB | +0.267 dB | ff_cold | met |
-| Model bandwidth, 20 dB code, 2 pF | at least 8 MHz | 12.44 MHz | ss_hot | met |
+| Model bandwidth, 20 dB code, 2 pF | at least 8 MHz | 12.36 MHz | ss_hot | met |
 | Model input-referred noise | at most 40 nV/rtHz | 30.2 nV/rtHz | ss_hot | met |
-| Bandwidth (stretch) | at least 12 MHz | 12.47 MHz | ss_hot | met |
-| Offset sigma (stretch) | at most 5 mV | 2.68 mV | tt, 20 samples | met |
+| Bandwidth (stretch) | at least 12 MHz | 12.38 MHz | ss_hot | met |
+| Offset sigma (stretch) | at most 5 mV | 3.67 mV | tt, 20 samples | met |
 | Gain error of code -1 (stretch) | within 1.0 dB | -0.160 dB | ff_hot | met |
-| HD3 of code -1 (stretch) | at most -40 dBc | -36.7 dBc | ss_cold | missed |
+| HD3 of code -1 (stretch) | at most -40 dBc | -36.8 dBc | ss_cold | missed |
 
 That run ends in SIGNOFF PASS, with both planted faults of this
-configuration caught, and `signoff run --release` on each of the four
-configurations in signoff/ ends in SIGNOFF PASS as well. The stretch row
-that is missed gates nothing and stays listed in signoff/pending.
+configuration caught. The stretch row that is missed gates nothing and
+stays listed in signoff/pending.
 
-Each drawn block also has a configuration of its own, signoff/BLOCK.toml,
-which runs both DRC decks (KLayout's and Magic's), LVS against the block's
-schematic and the gain error row at tt, ss_cold and ff_hot with that block
-extracted and the other leaves from their schematics. The table gives the
-result of `signoff run` on each, where every one ended in SIGNOFF PASS.
+### 2.2 The I/Q pair
 
-| Block | Area (um2) | DRC | LVS | Worst gain error, block extracted |
+The figures below come from one run of `signoff run signoff/bodpga_iq.toml`
+at the same five corners, with all five leaves of both channels extracted
+and the mismatch rows at 20 samples of fixed seeds. Image rejection comes
+from the gain ratio g and phase difference phi of the two channels at
+2 MHz, 10 log10((1 + 2 g cos phi + g^2) / (1 - 2 g cos phi + g^2)). The
+crosstalk bench feeds both channels through one supply line of 1 Ohm and
+1 nH, and the channels also share the bias nets. The pair is not drawn, so
+coupling through its layout and the substrate is not in these figures.
+
+| Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| bodpga_input | 1435.9 | clean | match | -0.183 dB, ff_hot, code 4 |
-| bodpga_output | 2117.3 | clean | match | -0.166 dB, ff_hot, code 4 |
-| bodpga_matrix | 2715.8 | clean | match | -0.169 dB, ff_hot, code 4 |
+| Image rejection at 2 MHz, every code, 20 samples | at least 35 dB | 40.3 dB | ss_cold, code 3 | met |
+| Sigma of the gain difference, 20 dB code | at most 0.08 dB | 0.079 dB | ss_cold | met |
+| Crosstalk, 20 dB code | at most -50 dB | -167 dB | ss_hot | met |
+| Crosstalk, 20 dB code, 20 samples | at most -50 dB | -121.5 dB | tt | met |
+| Power of the pair at tt | at most 3.0 mW | 2.119 mW | tt | met |
+| Function of both channels from power-up at tt | within 1.0 dB | -0.125 dB | tt, code 0 | met |
+| Function of both channels from power-up | within 1.0 dB | +0.267 dB | ff_cold, code 7 | met |
+| Image rejection (stretch) | at least 40 dB | 40.3 dB | ss_cold, code 3 | met |
 
-Three planted faults, each a patch under tests/faults/ that signoff applies
+That run ends in SIGNOFF PASS, with its planted fault caught, and
+`signoff run --release` on each of the seven configurations in signoff/
+ends in SIGNOFF PASS as well. Section 4 of
+the design notes gives the sensitivity run that set which devices were
+grown for this matching.
+
+### 2.3 Drawn blocks
+
+Each leaf also has a configuration of its own, signoff/BLOCK.toml, which
+runs both DRC decks (KLayout's and Magic's), LVS against the block's
+schematic and one row at tt, ss_cold and ff_hot with that block extracted
+and the other leaves from their schematics. The table gives the result of
+`signoff run` on each, where every one ended in SIGNOFF PASS.
+
+| Block | Area (um2) | DRC | LVS | Row, block extracted | Worst figure |
+|---|---|---|---|---|---|
+| bodpga_input | 1935.5 | clean | match | gain error | -0.183 dB, ff_hot, code 4 |
+| bodpga_output | 2499.6 | clean | match | gain error | -0.182 dB, ff_hot, code 4 |
+| bodpga_matrix | 2715.8 | clean | match | gain error | -0.185 dB, ff_hot, code 4 |
+| bodpga_cmfb | 2543.9 | clean | match | common-mode phase margin | 60.0 deg, tt, 2 pF, code 0 |
+| bodpga_bias | 1859.6 | clean | match | function from power-up | -0.134 dB, ff_hot, code 0 |
+
+### 2.4 Planted faults
+
+Four planted faults, each a patch under tests/faults/ that signoff applies
 to a copy of the project, must be caught in every run. The table lists them
 with the check that caught them in the runs above.
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| cmfb_inputs_swapped.patch | OTA inputs of the common-mode loop swapped | startup row, signoff/bodpga.toml |
+| cmfb_inputs_swapped.patch | OTA inputs of the common-mode loop swapped, in schematic and layout alike | startup row, signoff/bodpga.toml |
 | m14n_drain_on_p_side.patch | M14n drains drawn onto the p side cascode | lvs, signoff/bodpga_output.toml |
 | m14n_gate_on_p_side.patch | one M14n gate on a_p, in schematic and layout alike | model_gain_error row, signoff/bodpga.toml |
+| iq_q_load_pins_crossed.patch | Q channel's load0 and load1 pins crossed in the pair | irr row, signoff/bodpga_iq.toml |
 
-The last one passes DRC and LVS, so only a figure can catch it. The model's
-copy ratio falls to 3.47 and its gain errors to between -1.43 and -0.91 dB,
-with 38 of the 40 values outside the 1 dB band.
+Three of them pass DRC and LVS, so only a figure can catch them. With the
+load pins crossed, Q switches on its second shunt where I switches on its
+first, and the image rejection falls below 35 dB at codes 2 and 6.
 
-The open items, with their reasons, are listed in signoff/pending.
+The open items, with their reasons, are listed in signoff/pending. They
+hold the one stretch row missed and the parts of the offset cancellation
+that are not built yet (the trim DAC, the comparator, the controller and
+their rows).
 
 ## 3 Layout
 
-layout/bodpga_layout.py draws the input stage, the second stage and the load
-matrix with klayout.db from the kit's layer table, one top cell each named as
-its subcircuit, and writes them to build/gds/. The matching that the gain
-rests on is drawn. The M1 pair is a common-centroid quad with the IB units
-beside it and the RS segments interdigitated between dummies. M6 and M14 of
-both sides share one common-centroid array of units, with the Mc cascodes and
-RL units interdigitated. The two halves of each shunt are interdigitated
-between outp and outn, with the TG and its inverter at the shunt's centre.
-The picture below shows the three blocks from left to right. It is made from
-the built GDS by `make picture` (layout/layout_picture.py) and committed as
-doc/layout.png.
+Each leaf is drawn by its own script, layout/BLOCK.py, with klayout.db from
+the kit's layer table, over layout/units.py, which holds the unit devices
+that every block uses (MOS unit, res_high_po unit, MIM capacitor, taps and
+vias). Each writes one top cell named as its subcircuit to build/gds/. The
+matching that the gain rests on is drawn. The M1 pair is a common-centroid
+quad with the IB units beside it, and the 4 x 4 units of each outer RS
+segment are interleaved with the other side's about a common centre, with
+dummies. M6 and M14 of both sides share one common-centroid array of units,
+with the Mc cascodes beside it, and the RL strings of both sides fill two
+rows turned about the centre. The two halves of each shunt are
+interdigitated between outp and outn, with the TG and its inverter at the
+shunt's centre. The common-mode loop has its Rcm units of both sides
+interdigitated with dummies, its OTA pair drawn ABBA and the MIM capacitor
+beside the OTA. The bias block has its mirror units drawn ABBA and the two
+halves of the vref divider interdigitated with dummies, so vref is a ratio
+of units. The picture below shows the five blocks with a 20 um scale bar.
+It is made from the built GDS by `make picture` (layout/layout_picture.py)
+and committed as doc/layout.png.
 
-![Drawn input stage, second stage and load matrix](doc/layout.png)
+![Drawn leaves of the core, each named under it](doc/layout.png)
 
 ## 4 Use
 
@@ -153,7 +226,11 @@ simulation of the core needs, and `make crossings` runs the short benches at
 the crossings of the ranges (sweeps/crossings.toml, outside CI). After a
 run of the core's configuration, `make tables` prints the datasheet's
 tables, and `make curves` draws its typical curves (outside CI, with
-matplotlib, which the target installs).
+matplotlib, which the target installs). After a run of the pair's
+configuration, `make irr-plot` draws its image rejection over the samples
+and prints the worst sample of each code. `make sensitivity` runs the pair's
+gain difference with mismatch in one group of devices at a time
+(sweeps/sensitivity.toml, outside CI).
 
 The tools needed are ngspice, KLayout with its Python module ($PYTHON_EXE,
 by default /opt/eda/bin/python3), Magic, Python 3 with numpy, GNU make, the
@@ -165,8 +242,8 @@ sign-off. SIGNOFF OPEN means that every failure is listed in signoff/pending.
 
 doc/datasheet.rst is the datasheet: pins, the gain and pin settings of every
 code, the electrical characteristics with the source of each figure, typical
-curves, the model with its parameters at each corner, and the layout.
-doc/design_review.rst keeps the findings of the plan review with the rows
-that cover them, and doc/design_notes.rst the design failures met and their
-fixes, the runs at the crossings of the ranges and the changes made once the
-blocks were drawn.
+curves, the model with its parameters at each corner, the layout and the
+I/Q pair. doc/design_review.rst keeps the findings of the plan reviews with
+the rows that cover them, and doc/design_notes.rst the design failures met
+and their fixes, the runs at the crossings of the ranges, the changes made
+once the blocks were drawn and the matching of the pair.
