@@ -7,18 +7,24 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG     := signoff/bodpga.toml
 CONFIGS    := signoff/bodpga_input.toml signoff/bodpga_output.toml \
               signoff/bodpga_matrix.toml signoff/bodpga_cmfb.toml \
-              signoff/bodpga_bias.toml $(CONFIG) signoff/bodpga_iq.toml
+              signoff/bodpga_bias.toml signoff/bodpga_dac.toml \
+              signoff/bodpga_cmp.toml signoff/bodpga_dcoc.toml \
+              $(CONFIG) signoff/bodpga_iq.toml
 CROSSINGS  := sweeps/crossings.toml
 CORNER     ?= tt
 CODE       ?=
 BENCHES    := ac bandwidth noise hd3 stability power function startup offset model
-CELLS      := bodpga_input bodpga_output bodpga_matrix bodpga_cmfb bodpga_bias
+CELLS      := bodpga_input bodpga_output bodpga_matrix bodpga_cmfb bodpga_bias \
+              bodpga_dac
 GDS        := $(CELLS:%=build/gds/%.gds)
 
 # A code list such as CODE=0,7 sweeps the gain codes by hand
 AT := $(if $(CODE),--at code=$(CODE))
 
-.PHONY: sim test pytest signoff tables setup layout crossings sensitivity irr-plot curves picture $(BENCHES)
+COSIM      := build/dcoc_cosim.vvp
+
+.PHONY: sim test pytest signoff tables setup layout cosim logic flow trim \
+        offset-plot crossings sensitivity irr-plot curves picture $(BENCHES)
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -40,7 +46,7 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup layout
+signoff: setup layout cosim
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -61,6 +67,36 @@ build/gds/%.gds: layout/%.py layout/units.py
 
 picture: layout
 	$(PYTHON_EXE) layout/layout_picture.py build/gds doc/layout.png
+
+# ------------------------------------------------------------------------------
+# Controller
+# ------------------------------------------------------------------------------
+
+# The pair's transient benches run the controller in ngspice through d_cosim
+cosim: $(COSIM)
+
+$(COSIM): rtl/bodpga_dcoc.sv benches/logic/dcoc_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ benches/logic/dcoc_cosim.sv rtl/bodpga_dcoc.sv
+
+logic:
+	$(PYTHON) benches/logic/run_bench.py logic
+	$(PYTHON) benches/logic/run_bench.py reset
+
+flow:
+	flow/run.sh
+
+# ------------------------------------------------------------------------------
+# Offset trim over corners and samples, outside CI
+# ------------------------------------------------------------------------------
+
+trim: setup layout cosim
+	signoff run signoff/bodpga_trim.toml
+
+# Residual offsets over the samples, from the last run of the trim
+offset-plot:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) scripts/offset_plot.py build/signoff/bodpga_trim doc/residual_samples.png
 
 # ------------------------------------------------------------------------------
 # Crossings of the ranges, outside CI

@@ -14,7 +14,9 @@ Vsup  vdd  0  dc {vdd}
 Vsig  sig  0  dc 0 ac 1
 xfix  vdd 0 sig inp inn outp outn ibias degen load0 load1 load2 load3 bodpga_fixture
 +     code={code}
-xdut  vdd 0 inp inn outp outn ibias degen load0 load1 load2 load3 bodpga
+* Trim hardware at word zero, sense and strobe low
+xdut  vdd 0 inp inn outp outn ibias degen load0 load1 load2 load3
++     0 0 0 0 0 0 0 0 0 0 cmp bodpga
 
 .save v(outp) v(outn) v(sig)
 

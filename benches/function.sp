@@ -19,7 +19,9 @@ Vsup  vdd  0  dc {vdd} pwl(0 0 {ramp} {vdd})
 Vsig  sig  0  dc 0 sin(0 {tone} 2meg)
 xfix  vdd 0 sig inp inn outp outn ibias degen load0 load1 load2 load3 bodpga_fixture
 +     code={code} ramp={ramp}
-xdut  vdd 0 inp inn outp outn ibias degen load0 load1 load2 load3 bodpga
+* Trim hardware at word zero, sense and strobe low
+xdut  vdd 0 inp inn outp outn ibias degen load0 load1 load2 load3
++     0 0 0 0 0 0 0 0 0 0 cmp bodpga
 
 .save v(outp) v(outn) v(sig)
 

@@ -15,8 +15,10 @@ Vsup  vdd  0  dc {vdd}
 Vsig  sig  0  dc 0 ac 1
 xfix  vdd 0 sig sig inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q
 +     ibias degen load0 load1 load2 load3 bodpga_iq_fixture code={code}
+* Trim hardware at word zero, sense and strobe low
 xdut  vdd 0 inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q
-+     ibias degen load0 load1 load2 load3 bodpga_iq
++     ibias degen load0 load1 load2 load3
++     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cmp_i cmp_q bodpga_iq
 
 .save v(outp_i) v(outn_i) v(outp_q) v(outn_q) v(sig)
 

@@ -17,13 +17,15 @@ Vsig  sig  0  dc 0
 xfix  vdd 0 sig inp inn outp outn ibias degen load0 load1 load2 load3 bodpga_fixture
 +     code={code} cload={cload}
 
-xinput   vdd 0 inp inn ay_p ay_n s_p s_n vbp degen           bodpga_input
-xoutput  vdd 0 inp inn ax_p ax_n s_p s_n outp outn pgate_x   bodpga_output
-xmatrix  vdd 0 outp outn load0 load1 load2 load3             bodpga_matrix
-xcmfb    vdd 0 outp outn vref vbn pgate_y                    bodpga_cmfb
-xbias    vdd 0 ibias vbp vbn vref                            bodpga_bias
+xinput   vdd 0 inp inn ay_p ay_n s_p s_n vbp degen                   bodpga_input
+xoutput  vdd 0 inp inn ax_p ax_n s_p s_n outp outn pgate_x d_p d_n   bodpga_output
+xmatrix  vdd 0 outp outn load0 load1 load2 load3                     bodpga_matrix
+xcmfb    vdd 0 outp outn vref vbn pgate_y                            bodpga_cmfb
+xbias    vdd 0 ibias vbp vbn vref                                    bodpga_bias
 * Routing between blocks, as the core estimates it
-xwires   0 ax_p ax_n s_p s_n outp outn pgate_x vbp vbn vref  bodpga_wires
+xdac     vdd 0 d_p d_n vbn 0 0 0 0 0 0 0 0                           bodpga_dac
+xcmp     vdd 0 outp outn 0 0 cmp                                     bodpga_cmp
+xwires   0 ax_p ax_n s_p s_n d_p d_n outp outn pgate_x vbp vbn vref  bodpga_wires
 
 * ----------------------------------------------------------------------------
 * Tian probes

@@ -18,7 +18,9 @@ INSTANCES = {"xinput":  "bodpga_input",
              "xoutput": "bodpga_output",
              "xmatrix": "bodpga_matrix",
              "xcmfb":   "bodpga_cmfb",
-             "xbias":   "bodpga_bias"}
+             "xbias":   "bodpga_bias",
+             "xdac":    "bodpga_dac",
+             "xcmp":    "bodpga_cmp"}
 FIXTURE   = "fixture"
 
 

@@ -161,3 +161,71 @@ def input_noise_terms(p):
 def input_noise(p):
     """Root sum of the blocks' terms (V/rtHz)."""
     return math.sqrt(sum(v ** 2 for v in input_noise_terms(p).values()))
+
+
+# ------------------------------------------------------------------------------
+# Offset trim
+# ------------------------------------------------------------------------------
+
+# The spreads of the comparator's offset and of the DAC's major carry are
+# mismatch figures with rows of their own. A corner's model takes them at
+# those rows' limits, three sigma each, as the residual budget does.
+COMPARATOR_SIGMA_V = 1e-3    # comparator offset row, sigma
+CARRY_SIGMA_STEPS  = 0.15    # DAC carry row, sigma in steps
+MAJORITY           = 3       # decisions of the lowest bits
+
+
+@dataclass(frozen=True)
+class Trim:
+    """One corner's trim figures from the DAC and comparator benches.
+
+    unit        current of one DAC unit (A)
+    comparator  offset of the comparator without mismatch (V)
+    """
+
+    unit:       float
+    comparator: float
+
+    def __post_init__(self):
+        _positive("unit", self.unit)
+        if not isinstance(self.comparator, (int, float)) \
+                or not math.isfinite(self.comparator):
+            raise ModelError(f"comparator = {self.comparator!r} must be a "
+                             f"number")
+
+
+def trim_step(p, t, code):
+    """Output step of one unit, I_unit RL,eff(load) (V)."""
+    return t.unit * p.rl_eff[load_word(code)]
+
+
+def output_noise_rms(p, code=TOP_CODE):
+    """Output noise over the output pole's noise bandwidth (V rms).
+
+    v = v_2MHz sqrt(pi/2 f_-3dB), the single-pole noise bandwidth, with the
+    blocks' densities at 2 MHz taken as flat.
+    """
+    density = math.sqrt(sum(v ** 2 for v in p.noise.values()))
+    return density * math.sqrt(math.pi / 2 * bandwidth_hz(p, code))
+
+
+def trim_residual_terms(p, t, code):
+    """Terms of the residual output offset after calibration (V).
+
+    half_step   0.5 I_unit RL,eff, after the rounding decision
+    comparator  |offset| + 3 sigma
+    dac         3 sigma of the major carry, in steps, times the step
+    noise       3 v_rms / sqrt(3) at the 20 dB code, taking the majority
+                of three as an average; an estimate, since transient runs
+                are noiseless
+    """
+    step = trim_step(p, t, code)
+    return {"half_step":  0.5 * step,
+            "comparator": abs(t.comparator) + 3 * COMPARATOR_SIGMA_V,
+            "dac":        3 * CARRY_SIGMA_STEPS * step,
+            "noise":      3 * output_noise_rms(p) / math.sqrt(MAJORITY)}
+
+
+def trim_residual(p, t, code):
+    """Linear sum of the terms, as the residual budget adds them (V)."""
+    return sum(trim_residual_terms(p, t, code).values())

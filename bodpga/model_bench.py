@@ -18,6 +18,12 @@ INCLUDE       = re.compile(r"^(\.inc(?:lude)?\s+)(\S+)\s*$", re.IGNORECASE)
 FAILURE       = re.compile(r"^\s*error\b|simulation\(s\) aborted|"
                            r"no such vector|can't find", re.IGNORECASE)
 
+# The DAC's sinks stay 150 mV or more above saturation at every corner, so
+# its step does not follow the exact level of the cascodes' sources.
+PARAMS = {"dac": "d_level=0.3"}
+
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
 # Codes whose pins set each load word with degen low, and the extension
 WORD_CODES = {model.load_word(code): code for code in (7, 6, 5, 4, -1)}
 
@@ -40,6 +46,11 @@ def block_runs():
     return runs
 
 
+def trim_runs():
+    return [("dac", "benches/blocks/dac.sp", model.TOP_CODE),
+            ("cmp", "benches/blocks/cmp.sp", model.TOP_CODE)]
+
+
 def core_runs():
     runs = [(f"ac_code_{code}", "benches/ac.sp", code)
             for code in model.CODES + (model.EXTENSION,)]
@@ -48,7 +59,7 @@ def core_runs():
     return runs
 
 
-def assemble(deck, header, netlist, code):
+def assemble(deck, header, netlist, code, params=""):
     """The deck with the corner's header, the cells and the code.
 
     Relative includes are taken from the project's root, since the deck
@@ -72,14 +83,16 @@ def assemble(deck, header, netlist, code):
     return "\n".join([lines[0],
                       f".include {header}",
                       f".include {netlist}",
-                      f".param code={code}"] + body) + "\n"
+                      f".param code={code} {params}".rstrip()]
+                     + body) + "\n"
 
 
 def simulate(name, deck, code, header, netlist, folder):
+    params = PARAMS.get(name, "")
     run_folder = os.path.join(folder, name)
     os.makedirs(run_folder, exist_ok=True)
     with open(os.path.join(run_folder, "run.sp"), "w") as handle:
-        handle.write(assemble(deck, header, netlist, code))
+        handle.write(assemble(deck, header, netlist, code, params))
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     log_path    = os.path.join(run_folder, "run.log")
@@ -127,6 +140,40 @@ def parameters(folders):
     return model.Parameters(gm=gm, f_a=f_a,
                             n=blocks.second_stage(folders["output"]),
                             rl_eff=rl_eff, c_out=c_out, noise=noise)
+
+
+def printed(folder, names):
+    """Figures that a deck printed as 'name = value' in its log."""
+    values = {}
+    with open(os.path.join(folder, "run.log")) as log:
+        for line in log:
+            match = PRINTED.match(line)
+            if match:
+                values[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"{folder}: {', '.join(missing)} not printed")
+    return [values[name] for name in names]
+
+
+def trim(folders):
+    unit, = printed(folders["dac"], ["step_ua"])
+    offset, = printed(folders["cmp"], ["offset_mv"])
+    return model.Trim(unit=unit * 1e-6, comparator=offset * 1e-3)
+
+
+def trim_figures(p, t):
+    pairs = [(f"trim_step_{code}_mv", model.trim_step(p, t, code) * 1e3)
+             for code in model.CODES]
+    pairs += [("trim_step_ext_mv",
+               model.trim_step(p, t, model.EXTENSION) * 1e3)]
+    worst = max(model.CODES + (model.EXTENSION,),
+                key=lambda code: model.trim_residual(p, t, code))
+    pairs += [(f"trim_{term}_mv", value * 1e3) for term, value in
+              model.trim_residual_terms(p, t, worst).items()]
+    pairs += [("trim_residual_model_mv", model.trim_residual(p, t, worst) * 1e3),
+              ("output_noise_rms_mv", model.output_noise_rms(p) * 1e3)]
+    return pairs
 
 
 def transistor_figures(folders):
@@ -211,12 +258,12 @@ def main():
         folder  = _environment("SIGNOFF_DIR")
 
         folders = {}
-        for name, deck, code in block_runs() + core_runs():
+        for name, deck, code in block_runs() + trim_runs() + core_runs():
             folders[name] = simulate(name, deck, code, header, netlist, folder)
 
         p = parameters(folders)
         gains, bandwidth, irn = transistor_figures(folders)
-        pairs = figures(p, gains, bandwidth, irn)
+        pairs = figures(p, gains, bandwidth, irn) + trim_figures(p, trim(folders))
     except (BenchError, blocks.BlockError, model.ModelError,
             ValueError, OSError) as problem:
         print(f"error: model: {problem}", file=sys.stderr)

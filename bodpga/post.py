@@ -233,24 +233,6 @@ def bench_crosstalk(folder, options):
             ("gain_i_db",    gain)]
 
 
-def bench_function_iq(folder, options):
-    table   = _table(folder, "function_iq.dat", "time")
-    nominal = nominal_gain_db(read_code())
-    gains   = []
-    with _about(table.path):
-        for channel in ("i", "q"):
-            gains.append(measure.tone_gain_db(
-                table.scale, table.real(f"vout_{channel}"),
-                table.real(f"vin_{channel}"), TONE_HZ, DEFAULT_START))
-
-    # Each gain error is printed under the same name, so the row judges both
-    gain_i, gain_q = gains
-    return [("gain_i_db",     gain_i),
-            ("gain_q_db",     gain_q),
-            ("gain_error_db", gain_i - nominal),
-            ("gain_error_db", gain_q - nominal)]
-
-
 BENCHES = {"ac":          bench_ac,
            "bandwidth":   bench_bandwidth,
            "noise":       bench_noise,
@@ -259,8 +241,7 @@ BENCHES = {"ac":          bench_ac,
            "function":    bench_function,
            "startup":     bench_startup,
            "irr":         bench_irr,
-           "crosstalk":   bench_crosstalk,
-           "function_iq": bench_function_iq}
+           "crosstalk":   bench_crosstalk}
 
 OPTION_BENCH = {"start":    "function",
                 "ramp_end": "startup"}

@@ -16,7 +16,8 @@ XMN0_1   ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 as=1.16 ad=2.32 ps=
 * ----------------------------------------------------------------------------
 * vbn filter
 * ----------------------------------------------------------------------------
-* Keeps the pin's noise and pickup off the OTA tail, about 14 MHz.
+* Keeps the pin's noise and pickup off the OTA tail and the trim DACs. The
+* DACs' gates, about 9 pF a channel, bring the corner below 2 MHz.
 XRF_0    ibias rf_0  vss sky130_fd_pr__res_high_po w=1 l=3.6
 XRF_1    rf_0  rf_1  vss sky130_fd_pr__res_high_po w=1 l=3.6
 XRF_2    rf_1  rf_2  vss sky130_fd_pr__res_high_po w=1 l=3.6

@@ -2,7 +2,7 @@
 * bodpga_output.spice : boost devices, N=4 copy stage and loads
 * ----------------------------------------------------------------------------
 
-.subckt bodpga_output vdd vss inp inn a_p a_n s_p s_n outp outn pgate
+.subckt bodpga_output vdd vss inp inn a_p a_n s_p s_n outp outn pgate d_p d_n
 
 * ----------------------------------------------------------------------------
 * M6 boost devices, two 25 uA units per side

@@ -375,3 +375,89 @@ seeds, so the earlier figure was a low draw of 20 samples and not a
 property of the old drawing. The trim range of the offset cancellation is
 to be set from the larger figure.
 
+
+5 Offset trim
+-------------
+
+Each entry names a failure met while the trim DAC, the comparator, the
+controller and their benches were first run, its cause and the fix.
+
+5.1 Comparator gates closed during the decision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first comparator kept its transmission gates closed while it decided.
+The tail's fall then kicked the input pair's gates through the gates'
+mismatched on-resistance, and a scratch ngspice run of the comparator alone
+over 12 samples gave an offset sigma near 30 mV. The gates now open within
+two gate delays of the clock's rise, ahead of the tail at four, so the pair
+decides on the charge it holds on two matched MIM capacitors. The
+comparator's offset row then gave 0.54 mV at tt over 20 samples.
+
+5.2 Input pair six times the estimate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+About 10 um2 of gate per device, the first estimate, gives the pair alone
+1.5 mV of offset sigma with the kit's 3.36 mV um for nfet_01v8. The pair is
+eight fingers of 16/0.5 a side, 64 um2, for 0.59 mV from the pair. With the
+gates open while the comparator decides, the pair's capacitance stays off
+the outputs, and the comparator adds about 2 fF to each output with sense
+low.
+
+5.3 Decision held by the SR latch's load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the NAND SR latch on the latch nodes, a NAND input's capacitance
+followed the stored state and favoured the last decision by more than
+1 mV, so out stayed high with -1 mV at the input at tt. Two inverters on
+each side now keep that load off the latch nodes.
+
+5.4 DAC dummies on vbn
+~~~~~~~~~~~~~~~~~~~~~~
+
+The drawn DAC has 19 dummy units at the row ends with their gates on vbn.
+signoff's lvs drops a dummy only when its gate, drain and source share one
+net, so the schematic declares them. They raise the DAC's load on vbn to
+about 9 pF a channel. The bias filter's corner falls below 2 MHz, which
+only slows vbn at power-up.
+
+5.5 Inner probe lost in the extracted DAC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The DAC bench read the headroom of one unit from @m.xdac.xu5_0 and its
+drain node. An extracted netlist renumbers its devices, so ngspice stopped
+on the missing device and voided every run. The bench now lowers d_p by
+100 mV at full scale and prints the current lost, headroom_loss_pct.
+
+5.6 Trim search starting from zero
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparator runs of the trim search are short transients from the
+operating point. They took the time-zero values of the fixture's ramped
+sources, so every run started with the common mode and the bias current at
+zero and the comparators never decided within 100 ns. The pair's sources
+now take a parameter settled that starts them at their levels, and the
+search drives the code pins from sources of its own.
+
+5.7 Operating points after each alter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice starts every operating point afresh, and the pair needs dynamic
+gmin stepping each time. alterparam with reset reparses the netlist and
+took 2.1 s an operating point on the extracted pair. The search now alters
+the pin sources in place and solves with KLU, about 0.65 s an operating
+point, and brackets each comparator's offset around the input that nulls
+the output, so ten bisection steps reach 0.02 mV at the output. One search
+of both channels takes about 90 s, and its 80 runs are the main cost of
+`make trim`.
+
+5.8 Clock through an analog bridge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first function run fed the controller's clock from a voltage pulse
+through an adc_bridge. The bridge passes an unknown state while the edge
+crosses between its thresholds, and Verilog counts both 0 to x and x to 1
+as rising edges, so the controller ran at twice the clock. It then read
+each decision on the edge that raised strobe, and its words missed the
+trim search's by up to 14 steps. The clock is now a digital d_osc source
+that never passes an unknown state, and the calibration takes 33.8 us,
+540 clocks.

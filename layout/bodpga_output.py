@@ -94,7 +94,7 @@ def draw_output(layout):
     for net, y in y_gate.items():
         bus(m_x0 + m_pitch, m_x1 - m_pitch, y)
         drawing.label("met2", m_x0 + m_pitch + 0.2, y, net)
-    for net in ("s_p", "s_n"):
+    for net in lane:
         drawing.label("met2", m_x0 + m_pitch + 0.2, y_row[0] + lane[net], net)
 
     # --------------------------------------------------------------------------

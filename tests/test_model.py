@@ -179,6 +179,86 @@ def test_parameters_are_fixed():
 
 
 # ------------------------------------------------------------------------------
+# Offset trim
+# ------------------------------------------------------------------------------
+
+UNIT       = 0.75e-6         # A
+COMPARATOR = 0.4e-3          # V
+RL_WORDS   = dict(zip(model.LOAD_WORDS, (4000.0, 3000.0, 2000.0, 1000.0,
+                                         500.0)))
+
+
+def trimmed(**changes):
+    """Output poles at 2 pF, one RL per load word, 30 and 40 nV/rtHz."""
+    values = dict(rl_eff=RL_WORDS,
+                  c_out={word: 2e-12 for word in model.LOAD_WORDS},
+                  noise={"bodpga_input": 3e-8, "bodpga_output": 4e-8})
+    values.update(changes)
+    return ideal(**values)
+
+
+@pytest.mark.parametrize("code, rl", [(7, 4000.0), (6, 3000.0), (5, 2000.0),
+                                      (4, 1000.0), (3, 4000.0), (0, 1000.0),
+                                      (-1, 500.0)])
+def test_trim_step_is_the_unit_through_the_load(code, rl):
+    step = model.trim_step(trimmed(), model.Trim(UNIT, COMPARATOR), code)
+    assert step == pytest.approx(UNIT * rl, rel=1e-12)
+
+
+def test_output_noise_over_the_output_pole():
+    # Single pole at 1/(2 pi 4 kOhm 2 pF), 50 nV/rtHz in all
+    f_out = 1 / (2 * math.pi * 4000.0 * 2e-12)
+    rms   = 5e-8 * math.sqrt(math.pi / 2 * f_out)
+    assert model.output_noise_rms(trimmed()) == pytest.approx(rms, rel=1e-9)
+    assert model.output_noise_rms(trimmed()) \
+        == pytest.approx(0.27951e-3, abs=1e-8)
+
+
+def test_output_noise_follows_the_code():
+    f_out = 1 / (2 * math.pi * 1000.0 * 2e-12)
+    assert model.output_noise_rms(trimmed(), code=0) == pytest.approx(
+        5e-8 * math.sqrt(math.pi / 2 * f_out), rel=1e-9)
+
+
+def test_residual_terms_at_the_20_db_code():
+    p, t  = trimmed(), model.Trim(UNIT, COMPARATOR)
+    terms = model.trim_residual_terms(p, t, 7)
+    assert set(terms) == {"half_step", "comparator", "dac", "noise"}
+    assert terms["half_step"] == pytest.approx(1.5e-3, rel=1e-12)
+    assert terms["comparator"] == pytest.approx(0.4e-3 + 3e-3, rel=1e-12)
+    assert terms["dac"] == pytest.approx(3 * 0.15 * 3e-3, rel=1e-12)
+    assert terms["noise"] == pytest.approx(
+        3 * model.output_noise_rms(p) / math.sqrt(3), rel=1e-12)
+    assert model.trim_residual(p, t, 7) == pytest.approx(
+        1.5e-3 + 3.4e-3 + 1.35e-3 + math.sqrt(3) * 0.27951e-3, abs=1e-8)
+
+
+@pytest.mark.parametrize("code", [7, 4, 3, 0, -1])
+def test_residual_terms_add_up(code):
+    p, t  = trimmed(), model.Trim(UNIT, -COMPARATOR)
+    terms = model.trim_residual_terms(p, t, code)
+    assert model.trim_residual(p, t, code) \
+        == pytest.approx(sum(terms.values()), rel=1e-12)
+    assert terms["comparator"] == pytest.approx(COMPARATOR + 3e-3)
+    assert terms["noise"] == pytest.approx(
+        model.trim_residual_terms(p, t, 7)["noise"], rel=1e-12)
+
+
+@pytest.mark.parametrize("unit, comparator", [
+    (0.0, COMPARATOR), (-UNIT, COMPARATOR), (math.nan, COMPARATOR),
+    (math.inf, COMPARATOR), (UNIT, math.nan), (UNIT, math.inf),
+    (UNIT, -math.inf), (UNIT, "0.4m"), (UNIT, None)])
+def test_impossible_trim_fails(unit, comparator):
+    with pytest.raises(model.ModelError):
+        model.Trim(unit, comparator)
+
+
+def test_trim_is_fixed():
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        model.Trim(UNIT, COMPARATOR).unit = 1e-6
+
+
+# ------------------------------------------------------------------------------
 # Block figures
 # ------------------------------------------------------------------------------
 

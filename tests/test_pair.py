@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_pair.py : image rejection, crosstalk and function of the pair
+# test_pair.py : image rejection and crosstalk of the pair
 # ------------------------------------------------------------------------------
 
 import cmath
@@ -22,11 +22,9 @@ def folder(name):
     return os.path.join(cases.HERE, name)
 
 
-def bodpga(*arguments, code=None):
+def bodpga(*arguments):
     environ = {name: value for name, value in os.environ.items()
                if name not in ("SIGNOFF_CODE", "SIGNOFF_DIR")}
-    if code is not None:
-        environ["SIGNOFF_CODE"] = code
     environ["OPENBLAS_NUM_THREADS"] = "1"
     return subprocess.run([sys.executable, "-m", "bodpga", *arguments],
                           cwd=ROOT, env=environ, capture_output=True,
@@ -192,19 +190,6 @@ def test_silent_q_channel_is_printed_at_the_floor():
     assert values["crosstalk_db"] == post.COUPLING_FLOOR
 
 
-def test_function_iq_prints_a_gain_error_for_each_channel():
-    code     = str(cases.FUNCTION_IQ_CODE)
-    nominal  = post.nominal_gain_db(cases.FUNCTION_IQ_CODE)
-    gain_i, gain_q = cases.FUNCTION_IQ_GAIN_DB
-    values   = figures(bodpga("function_iq", "--dir", folder("pair_good"),
-                              code=code))
-    assert [name for name, _ in values] == ["gain_i_db", "gain_q_db",
-                                            "gain_error_db", "gain_error_db"]
-    expected = [gain_i, gain_q, gain_i - nominal, gain_q - nominal]
-    for (_, value), answer in zip(values, expected):
-        assert value == pytest.approx(answer, abs=0.01)
-
-
 # ------------------------------------------------------------------------------
 # Benches that must fail
 # ------------------------------------------------------------------------------
@@ -218,19 +203,14 @@ def test_broken_pair_file_fails(bench, case, fragments):
 
 
 @pytest.mark.parametrize("bench, name", [("irr", "irr.dat"),
-                                         ("crosstalk", "crosstalk.dat"),
-                                         ("function_iq", "function_iq.dat")])
+                                         ("crosstalk", "crosstalk.dat")])
 def test_missing_pair_file_fails(tmp_path, bench, name):
-    failure(bodpga(bench, "--dir", str(tmp_path), code="7"),
-            f"{name}: file not found")
+    failure(bodpga(bench, "--dir", str(tmp_path)), f"{name}: file not found")
 
 
-def test_dead_q_channel_fails():
-    failure(bodpga("function_iq", "--dir", folder("pair_dead_q"), code="0"),
-            "function_iq.dat", "holds no tone at f0")
-
-
-def test_function_iq_without_code_fails():
-    failure(bodpga("function_iq", "--dir", folder("pair_good")),
-            "SIGNOFF_CODE is not set")
-
+def test_function_iq_is_no_post():
+    # function_iq is the command bench bodpga.function_iq now
+    result = bodpga("function_iq", "--dir", folder("pair_good"))
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "invalid choice: 'function_iq'" in result.stderr

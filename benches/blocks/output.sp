@@ -17,12 +17,14 @@ Vsig  sig  0  dc 0 ac 1
 xfix  vdd 0 sig inp inn outp outn ibias degen load0 load1 load2 load3 bodpga_fixture
 +     code={code}
 
-xinput   vdd 0 inp inn a_p a_n s_p s_n vbp degen             bodpga_input
-xoutput  vdd 0 inp inn a_p a_n s6_p s6_n outp outn pgate     bodpga_output
-xmatrix  vdd 0 outp outn load0 load1 load2 load3             bodpga_matrix
-xcmfb    vdd 0 outp outn vref vbn pgate                      bodpga_cmfb
-xbias    vdd 0 ibias vbp vbn vref                            bodpga_bias
-xwires   0 a_p a_n s_p s_n outp outn pgate vbp vbn vref      bodpga_wires
+xinput   vdd 0 inp inn a_p a_n s_p s_n vbp degen                  bodpga_input
+xoutput  vdd 0 inp inn a_p a_n s6_p s6_n outp outn pgate d_p d_n  bodpga_output
+xmatrix  vdd 0 outp outn load0 load1 load2 load3                  bodpga_matrix
+xcmfb    vdd 0 outp outn vref vbn pgate                           bodpga_cmfb
+xbias    vdd 0 ibias vbp vbn vref                                 bodpga_bias
+xdac     vdd 0 d_p d_n vbn 0 0 0 0 0 0 0 0                        bodpga_dac
+xcmp     vdd 0 outp outn 0 0 cmp                                  bodpga_cmp
+xwires   0 a_p a_n s_p s_n d_p d_n outp outn pgate vbp vbn vref   bodpga_wires
 
 * M6 drain currents
 Vm6_p    s_p   s6_p  dc 0

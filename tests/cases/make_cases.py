@@ -2,6 +2,9 @@
 # make_cases.py : generates the test data files in this folder
 # ------------------------------------------------------------------------------
 
+import csv
+import io
+import json
 import os
 import sys
 
@@ -95,9 +98,50 @@ IRR_PHASE_DEG     = -1.0       # about 41 dB of image rejection
 CROSSTALK_DB      = -80.0
 CROSSTALK_PHASE   = 1.0        # rad
 
-FUNCTION_IQ_CODE    = 0
-FUNCTION_IQ_GAIN_DB = (2.3, 2.9)     # I and Q
-FUNCTION_IQ_TONE    = 0.1            # V peak at each input
+# Trim search: comparator records as (dlo, dhi, vlo, vhi, offset) and words
+# as (sign, magnitude, untrimmed, unit, residual) for I and Q, in V at the
+# output. The word of 16 units and the stage ahead follow from them.
+DCOC_COMPARATORS = {"i": (0, 1, -0.0102, 0.0098,  0.0002),
+                    "q": (0, 1, -0.0095, 0.0105, -0.0005)}
+DCOC_WORDS = {
+    0: ((1,  7, 10.8e-3, 1.55e-3,  0.35e-3), (0,  5,  -7.9e-3, 1.55e-3, -0.15e-3)),
+    1: ((1,  8, 13.9e-3, 1.80e-3, -0.50e-3), (0,  6, -10.4e-3, 1.80e-3,  0.40e-3)),
+    2: ((1, 11, 24.1e-3, 2.20e-3,  0.30e-3), (0,  8, -17.3e-3, 2.20e-3, -0.10e-3)),
+    3: ((1, 14, 41.0e-3, 2.95e-3, -0.90e-3), (0, 10, -29.8e-3, 2.95e-3,  0.60e-3)),
+    4: ((1,  7, 10.6e-3, 1.55e-3, -0.20e-3), (0,  5,  -8.1e-3, 1.55e-3,  0.45e-3)),
+    5: ((1,  8, 14.2e-3, 1.80e-3,  0.10e-3), (0,  6, -10.6e-3, 1.80e-3, -0.30e-3)),
+    6: ((1, 11, 24.5e-3, 2.20e-3,  0.70e-3), (0,  8, -17.7e-3, 2.20e-3,  0.20e-3)),
+    7: ((1, 23, 85.1e-3, 3.70e-3,  1.20e-3), (0, 14, -52.0e-3, 3.60e-3, -1.10e-3)),
+    8: ((1,  5,  6.3e-3, 1.25e-3, -0.05e-3), (0,  3,  -4.6e-3, 1.25e-3,  0.25e-3))}
+DCOC_STAGE_V = 30e-3         # 3 mV ahead through the 20 dB code
+
+# Calibrating transient on the schedule of benches/function_iq.sp, with
+# gains and residuals per (code, channel) and signed words on the pins
+FIQ_RESET_END  = 2e-6
+FIQ_TONE_ON    = 38e-6
+FIQ_STEP       = 41e-6
+FIQ_END        = 44e-6
+FIQ_READY      = 35.5e-6     # 33.5 us of calibration
+FIQ_PIN_DELAY  = 65e-9       # a clock and the bridges after the step
+FIQ_SUPPLY     = 1.8
+FIQ_OFFSET     = {"i": 8e-3, "q": -5e-3}
+FIQ_TONE       = {0: 0.15 / 10 ** 0.125, 7: 0.015}
+FIQ_LAG_DEG    = 12.0
+FIQ_UNTRIMMED  = {"i": 0.062, "q": -0.037}
+FIQ_SEARCHING  = {"i": 42, "q": -21}
+FIQ_GAIN_DB    = {(0, "i"): 2.5,    (0, "q"): 2.8,
+                  (7, "i"): 20.0,   (7, "q"): 19.8}
+FIQ_RESIDUAL_V = {(0, "i"): 1.2e-3, (0, "q"): -2.3e-3,
+                  (7, "i"): -3.4e-3, (7, "q"): 4.5e-3}
+FIQ_WORDS      = {(0, "i"): 7,      (0, "q"): -5,
+                  (7, "i"): 23,     (7, "q"): -14}
+FIQ_STEP_S     = 25e-9       # mean time step in the records
+FIQ_DIGITS     = 5
+
+# Trim run of signoff/bodpga_trim.toml for the offset plot
+TRIM_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+TRIM_SAMPLES = 20
+TRIM_LAYOUTS = ("bodpga_input", "bodpga_output", "bodpga_dac")
 
 
 # ------------------------------------------------------------------------------
@@ -144,7 +188,7 @@ def hd3_wave(time):
 # Writers
 # ------------------------------------------------------------------------------
 
-def wrdata_text(scale_name, scale, vectors):
+def wrdata_text(scale_name, scale, vectors, digits=8):
     """Text in the layout of ngspice wrdata with wr_singlescale and
     wr_vecnames, a complex vector taking two columns."""
     names   = [scale_name]
@@ -159,7 +203,7 @@ def wrdata_text(scale_name, scale, vectors):
 
     lines = [" " + "".join(f"{name:<15} " for name in names)]
     for row in zip(*columns):
-        lines.append("".join(f"{value: .8e} " for value in row))
+        lines.append("".join(f"{value: .{digits}e} " for value in row))
     return "\n".join(lines) + "\n"
 
 
@@ -304,26 +348,6 @@ def deck_sweep():
     return np.array([1.98e6, 2e6, 2.02e6])
 
 
-def function_iq_text(gain_q_db=FUNCTION_IQ_GAIN_DB[1]):
-    early = np.array([0.0, 2e-6, 4e-6, 6e-6, 8e-6])
-    steps = FUNCTION_PERIODS * FUNCTION_POINTS
-    late  = FUNCTION_START + np.arange(steps + 1) / (FUNCTION_POINTS
-                                                    * TONE_HZ)
-    time  = np.concatenate((early, late))
-    phase = 2 * np.pi * TONE_HZ * time
-
-    # Early points carry a wrong gain, so a wrong start shows
-    vin_i  = FUNCTION_IQ_TONE * np.sin(phase)
-    vin_q  = FUNCTION_IQ_TONE * np.cos(phase)
-    gain_i = np.where(time < FUNCTION_START, 3.0,
-                      10 ** (FUNCTION_IQ_GAIN_DB[0] / 20))
-    gain_q = np.where(time < FUNCTION_START, 3.0, 10 ** (gain_q_db / 20))
-    vout_i = 0.01 + FUNCTION_IQ_TONE * gain_i * np.sin(phase - 0.7)
-    vout_q = -0.01 + FUNCTION_IQ_TONE * gain_q * np.cos(phase - 0.7)
-    return wrdata_text("time", time, [("vout_i", vout_i), ("vout_q", vout_q),
-                                      ("vin_i", vin_i), ("vin_q", vin_q)])
-
-
 def write_pair(folder):
     write(os.path.join(folder, "pair_gain"), "irr.dat",
           pair_text(sweep(1e6, 4e6, 20), IRR_GAIN_RATIO))
@@ -333,7 +357,6 @@ def write_pair(folder):
     good = os.path.join(folder, "pair_good")
     write(good, "crosstalk.dat", pair_text(
         deck_sweep(), 10 ** (CROSSTALK_DB / 20) * np.exp(1j * CROSSTALK_PHASE)))
-    write(good, "function_iq.dat", function_iq_text())
 
     equal = os.path.join(folder, "pair_equal")
     write(equal, "irr.dat", pair_text(deck_sweep(), 1.0))
@@ -352,8 +375,195 @@ def write_pair_bad(folder):
                                                 + fields[4:])))
     write(os.path.join(folder, "pair_no_q"), "crosstalk.dat",
           replace_line(text, 0, header.replace("vout_q", "v(outq)")))
-    write(os.path.join(folder, "pair_dead_q"), "function_iq.dat",
-          function_iq_text(gain_q_db=-400.0))
+
+
+# ------------------------------------------------------------------------------
+# Trim folders
+# ------------------------------------------------------------------------------
+
+GENERATED = ("Every file in this folder is written by "
+             "tests/cases/make_cases.py.\n"
+             "Run python3 tests/cases/make_cases.py to write them again; "
+             "do not edit them by hand.\n")
+
+NGSPICE_HEAD = ["Note: Compatibility modes selected: hs a", "", "",
+                "Circuit: bodpga dcoc bench", ""]
+NGSPICE_OP   = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+                "", "Using KLU as Direct Linear Solver", "",
+                "No. of Data Rows : 1"]
+
+
+def ngspice_number(value):
+    """A vector as ngspice's echo prints it."""
+    return f"{value:.6G}"
+
+
+def dcoc_records():
+    """Comparator and word records of the search, in the order printed."""
+    records = []
+    for channel, (dlo, dhi, vlo, vhi, offset) in DCOC_COMPARATORS.items():
+        records.append(f"dcoc comparator channel={channel} dlo={dlo} dhi={dhi} "
+                       f"vlo={ngspice_number(vlo)} vhi={ngspice_number(vhi)} "
+                       f"offset={ngspice_number(offset)}")
+    for code, pair in DCOC_WORDS.items():
+        for channel, word in zip("iq", pair):
+            sign, magnitude, untrimmed, unit, residual = word
+            z16   = untrimmed - (1 if sign else -1) * 16 * unit
+            stage = f" stage={ngspice_number(untrimmed + DCOC_STAGE_V)}" \
+                if code == 7 else ""
+            records.append(
+                f"dcoc word code={code} channel={channel} sign={sign} "
+                f"magnitude={magnitude} untrimmed={ngspice_number(untrimmed)} "
+                f"residual={ngspice_number(residual)} z16={ngspice_number(z16)}"
+                f"{stage}")
+    return records
+
+
+def dcoc_log(records, done=True):
+    """The log of a search, each pair of records after operating points."""
+    lines = list(NGSPICE_HEAD)
+    for first in range(0, len(records), 2):
+        lines += NGSPICE_OP * 3 + records[first:first + 2]
+    if done:
+        lines.append("dcoc done")
+    return "\n".join(lines) + "\n"
+
+
+def write_dcoc(folder):
+    records = dcoc_records()
+    write(folder, "dcoc_log.txt", dcoc_log(records))
+    write(folder, "dcoc_log_no_done.txt", dcoc_log(records, done=False))
+    write(folder, "dcoc_log_missing_code.txt", dcoc_log(
+        [line for line in records if "code=5 channel=q" not in line]))
+    write(folder, "dcoc_log_garbled_value.txt", dcoc_log(
+        [line.replace("magnitude=10 ", "magnitude=abc ") for line in records]))
+    write(folder, "dcoc_log_bare_field.txt", dcoc_log(
+        [line.replace("code=4 channel=i", "code=4 channel i")
+         for line in records]))
+    write(folder, "dcoc_log_unknown_record.txt", dcoc_log(
+        records + ["dcoc trial code=3 channel=i bit=5 decision=1"]))
+
+
+def fiq_time(end):
+    """Coarse steps outside the records of the codes, and uneven steps like
+    ngspice's in them that miss 39 and 42 us and land on the step at 41 us."""
+    time = [0.0, 0.25e-6, 0.5e-6, 0.75e-6, 1e-6, FIQ_RESET_END,
+            FIQ_RESET_END + 1e-9]
+    time += list(np.arange(3e-6, 38.6e-6, 1e-6))
+    time += list(np.arange(41.1e-6, 41.95e-6, 0.1e-6))
+    for ready in (FIQ_READY, 39.5e-6, 41.5e-6):
+        time += [ready - 5e-9, ready]
+
+    for first, last in ((38.9037e-6, FIQ_STEP), (41.9213e-6, end)):
+        now, step = first, 0
+        while now < last:
+            time.append(now)
+            now  += FIQ_STEP_S + 8e-9 * np.sin(0.9 * step)
+            step += 1
+    time += [FIQ_STEP, end]
+
+    printed = {float(f"{t:.{FIQ_DIGITS}e}") for t in time if t <= end}
+    return np.array(sorted(printed))
+
+
+def fiq_word_levels(words):
+    """sgn and mag5..mag0 of a signed word at each point, in volts."""
+    sign  = np.where(words > 0, FIQ_SUPPLY, 0.0)
+    bits  = [np.where((np.abs(words) >> bit) & 1, FIQ_SUPPLY, 0.0)
+             for bit in reversed(range(6))]
+    return [sign] + bits
+
+
+def function_iq_text(ready_at=FIQ_READY, end=FIQ_END):
+    """The deck's wrdata table, ready rising at ready_at or never."""
+    time   = fiq_time(end)
+    code   = np.where(time > FIQ_STEP, 7, 0)
+    ready  = np.zeros(len(time)) if ready_at is None \
+        else np.where(time >= ready_at, FIQ_SUPPLY, 0.0)
+    done   = ready > 0
+    phase  = 2 * np.pi * TONE_HZ * (time - FIQ_TONE_ON)
+    tone   = np.where(time < FIQ_TONE_ON, 0.0,
+                      np.where(code == 0, FIQ_TONE[0], FIQ_TONE[7]))
+    lag    = np.radians(FIQ_LAG_DEG)
+    shapes = {"i": np.sin, "q": np.cos}
+
+    vectors, pins = {}, []
+    for channel, shape in shapes.items():
+        gain   = 10 ** (np.where(code == 0, FIQ_GAIN_DB[(0, channel)],
+                                 FIQ_GAIN_DB[(7, channel)]) / 20)
+        offset = np.where(done, np.where(code == 0,
+                                         FIQ_RESIDUAL_V[(0, channel)],
+                                         FIQ_RESIDUAL_V[(7, channel)]),
+                          FIQ_UNTRIMMED[channel])
+        vectors[f"vout_{channel}"] = offset + gain * tone * shape(phase - lag)
+        vectors[f"vin_{channel}"]  = FIQ_OFFSET[channel] + tone * shape(phase)
+
+        applied = np.where(time >= FIQ_STEP + FIQ_PIN_DELAY,
+                           FIQ_WORDS[(7, channel)], FIQ_WORDS[(0, channel)])
+        words   = np.where(done, applied, FIQ_SEARCHING[channel])
+        names   = [f"v(sgn_{channel})"] + [f"v(mag{bit}_{channel})"
+                                           for bit in reversed(range(6))]
+        pins   += list(zip(names, fiq_word_levels(words)))
+
+    supply = FIQ_SUPPLY * np.minimum(time / 1e-6, 1.0)
+    reset  = np.where(time > FIQ_RESET_END, FIQ_SUPPLY, 0.0)
+    columns = [(name, vectors[name]) for name in
+               ("vout_i", "vout_q", "vin_i", "vin_q")]
+    columns += [("ready", ready), ("reset", reset), ("supply", supply)] + pins
+    return wrdata_text("time", time, columns, digits=FIQ_DIGITS)
+
+
+def write_function_iq(folder):
+    write(folder, "function_iq.dat", function_iq_text())
+    write(folder, "function_iq_never_ready.dat", function_iq_text(None))
+    write(folder, "function_iq_ready_in_tone.dat", function_iq_text(39.5e-6))
+    write(folder, "function_iq_ready_late.dat", function_iq_text(41.5e-6))
+    write(folder, "function_iq_short.dat", function_iq_text(end=43e-6))
+
+
+def trim_residual_mv(corner, sample, code, channel):
+    """Residual of one record of the run, as its values.csv prints it."""
+    place = TRIM_CORNERS.index(corner)
+    side  = "iq".index(channel)
+    angle = 0.37 * sample * (place + 1) + 1.1 * code + 2.0 * side
+    value = 6.0 * np.sin(angle) + 0.4 * place
+    return round(float(value), 3)
+
+
+def trim_values_text():
+    """values.csv as signoff writes it, the dcoc row among others."""
+    stream = io.StringIO()
+    table  = csv.writer(stream)
+    table.writerow(["row", "where", "value", "unit", "netlist"])
+    for corner in TRIM_CORNERS:
+        for sample in range(1, TRIM_SAMPLES + 1):
+            for code in range(9):
+                for channel in "iq":
+                    value = trim_residual_mv(corner, sample, code, channel)
+                    table.writerow(["dcoc", f"{corner} sample {sample}",
+                                    value, "mV", "configured"])
+    for corner in TRIM_CORNERS:
+        table.writerow(["trim_range_i", f"{corner}, sigma of 20 samples",
+                        0.0812, "", "configured"])
+    table.writerow(["function_iq_offset", "tt", 1.2, "mV", "configured"])
+    return stream.getvalue()
+
+
+def write_trim_run(folder):
+    inputs = ["benches/dcoc.sp", "design/bodpga_cmp.spice"]
+    inputs += [f"build/gds/{cell}.gds" for cell in TRIM_LAYOUTS]
+    report = {"name":    "bodpga_trim",
+              "verdict": "PASS",
+              "inputs":  {name: "0" * 64 for name in sorted(inputs)}}
+    write(folder, "report.json", json.dumps(report, indent=1) + "\n")
+    write(os.path.join(folder, "spec"), "values.csv", trim_values_text())
+    write(folder, "README", GENERATED)
+
+
+def write_trim(folder):
+    write_dcoc(folder)
+    write_function_iq(folder)
+    write(folder, "README.txt", GENERATED)
 
 
 # ------------------------------------------------------------------------------
@@ -474,7 +684,15 @@ def write_all(folder):
     write_blocks_bad(folder)
     write_pair(folder)
     write_pair_bad(folder)
+    write_trim(os.path.join(folder, "trim"))
+
+
+def write_runs(folder):
+    """Folders of signoff runs, apart from write_all as they hold no tables."""
+    write_trim_run(os.path.join(folder, "trim_run"))
 
 
 if __name__ == "__main__":
-    write_all(sys.argv[1] if len(sys.argv) > 1 else HERE)
+    target = sys.argv[1] if len(sys.argv) > 1 else HERE
+    write_all(target)
+    write_runs(target)
