@@ -15,7 +15,7 @@ CORNER     ?= tt
 CODE       ?=
 BENCHES    := ac bandwidth noise hd3 stability power function startup offset model
 CELLS      := bodpga_input bodpga_output bodpga_matrix bodpga_cmfb bodpga_bias \
-              bodpga_dac
+              bodpga_dac bodpga_cmp
 GDS        := $(CELLS:%=build/gds/%.gds)
 
 # A code list such as CODE=0,7 sweeps the gain codes by hand

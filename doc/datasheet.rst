@@ -77,10 +77,24 @@ load0   input      0 or vdd, static                first shunt
 load1   input      0 or vdd, static                second shunt
 load2   input      0 or vdd, static                third shunt
 load3   input      0 or vdd, static                fourth shunt
+sgn     input      0 or vdd, static                trim sign, high sinks at p
+half    input      0 or vdd                        half trim unit, rounding
+mag0    input      0 or vdd, static                trim magnitude, 1 unit
+mag1    input      0 or vdd, static                trim magnitude, 2 units
+mag2    input      0 or vdd, static                trim magnitude, 4 units
+mag3    input      0 or vdd, static                trim magnitude, 8 units
+mag4    input      0 or vdd, static                trim magnitude, 16 units
+mag5    input      0 or vdd, static                trim magnitude, 32 units
+sense   input      0 or vdd                        comparator taps closed
+strobe  input      0 or vdd, 16 MHz clock period   comparator decision
+cmp     output     0 or vdd                        last decision, outp > outn
 ======  =========  ==============================  ==========================
 
 The gain pins are static. Each drives an inverter inside its block, so no
-level shifter or decoder is needed.
+level shifter or decoder is needed. The trim pins from sgn to cmp belong to
+the offset cancellation of section 9. The specified core carries its trim
+DAC and comparator, and every row of section 4 is judged with them
+attached at word zero, sense and strobe low.
 
 3 Gain codes
 ------------
@@ -355,8 +369,9 @@ right, each named under it, with a 20 um scale bar.
 bodpga_iq in design/bodpga_iq.spice is the matched I/Q pair. It holds two
 channels, each the input stage, second stage, load matrix and common-mode
 loop of the core, and one bias block whose vbp, vbn and vref drive gates
-only. Both channels take the same gain pins, so a code sets both gains. The
-pair does not cancel its DC offset yet, and it is not drawn as one macro.
+only. Both channels take the same gain pins, so a code sets both gains.
+Each channel carries its own trim DAC and comparator, and the pair cancels
+its DC offset as section 9 describes. The pair is not drawn as one macro.
 
 The gain difference between the channels sets the image rejection that the
 pair leaves to the receiver. Each outer segment of RS is 4 x 4 units and
@@ -388,6 +403,19 @@ load0   input      0 or vdd, static                first shunt, both
 load1   input      0 or vdd, static                second shunt, both
 load2   input      0 or vdd, static                third shunt, both
 load3   input      0 or vdd, static                fourth shunt, both
+sgn_i   input      0 or vdd, static                I trim sign
+mag0_i  input      0 or vdd, static                I trim magnitude, 1 unit
+...     input      0 or vdd, static                mag1_i to mag4_i
+mag5_i  input      0 or vdd, static                I trim magnitude, 32 units
+sgn_q   input      0 or vdd, static                Q trim sign
+mag0_q  input      0 or vdd, static                Q trim magnitude, 1 unit
+...     input      0 or vdd, static                mag1_q to mag4_q
+mag5_q  input      0 or vdd, static                Q trim magnitude, 32 units
+half    input      0 or vdd                        half trim unit, both
+sense   input      0 or vdd                        comparator taps, both
+strobe  input      0 or vdd, 16 MHz clock period   comparator decision, both
+cmp_i   output     0 or vdd                        I decision, outp > outn
+cmp_q   output     0 or vdd                        Q decision, outp > outn
 ======  =========  ==============================  ==========================
 
 8.3 Characteristics
@@ -452,8 +480,8 @@ The plot shows every sample. It is drawn by `make irr-plot`
 
 .. image:: irr_samples.png
 
-9 Reproducing the tables
-------------------------
+10 Reproducing the tables
+-------------------------
 
 Each table above comes from one command on a clone with the kit and tools
 of the README. The commands are listed below.

@@ -12,8 +12,8 @@ from units import *
 # ------------------------------------------------------------------------------
 # Bands from the bottom up, about the axis x = 0:
 #   p-tap rail, vss, with outp and outn side by side on the bottom edge
-#   gate band: TGp and TGn at the axis over their pins, the clamps beside
-#     them, then the enable logic to the left
+#   gate band: TGp and TGn at the axis over their pins, the enable logic
+#     at the left, the clamps Kp and Kn at both ends
 #   n-tap rail, vdd
 #   gate lanes: inp, inn
 #   input pair: one row of 16 fingers and 2 end dummies, ABBA BAAB by
@@ -21,15 +21,15 @@ from units import *
 #     side's centroid is the axis and the row is its own mirror image with
 #     the sides exchanged. The dummies have gate and both strips on tail.
 #   hold capacitors Cp and Cn side by side over the pair, Cp on the left
-#   drain lanes: xp, xn, tail
+#   drain lanes: tail, then xp and xn, which change lanes at the axis
 #   latch: M3 | Mtail | M4 in a row of 8 um fingers, M5 and M6 over M3 and
 #     M4 on their gate straps, the resets beside them, mirrored
 #   side logic on the latch's gate channel: buffers and clock chain at the
 #     left, buffers, SR latch and output inverter at the right
 #   n-tap rail, vdd
-# Matched nets run on the same layers and lengths on both sides: the gate
-# lanes span mirror ranges, the lp and ln cross lanes are one met3 lane
-# each of equal length, and xp and xn reach their lanes at mirror places.
+# Matched nets see the same wiring: the gate lanes span mirror ranges, xp
+# and xn each run half their length on either drain lane, and the lp and
+# ln cross lanes lie between two clk_i lanes at equal distances.
 
 CHANNEL_B = 3.3                  # gate band strap line
 NTAP_B    = 6.55                 # gate band n-tap rail
@@ -37,7 +37,9 @@ PAIR_Y    = 8.4                  # input pair diff
 PAIR_W    = 16.0
 PAIR_L    = 0.5
 CAP_Y     = 9.6                  # capm of both hold capacitors
-LANE      = {"inp": 7.0, "inn": 7.5, "tail": 24.9, "xp": 25.4, "xn": 25.9}
+GATE      = (7.0, 7.5)           # inp and inn lanes, exchanged at the axis
+TAIL      = 24.9
+DRAIN     = (25.4, 25.9)         # xp and xn lanes, exchanged at the axis
 LI_RAIL   = 26.6                 # p-tap under the latch, li only
 LATCH_Y   = 27.1                 # latch n row diff
 CHANNEL_T = LATCH_Y + 8.0 + 0.365
@@ -47,6 +49,13 @@ LEFT      = -13.6
 RIGHT     = 13.6
 PITCH     = 1.2                  # logic column pitch
 PATTERN   = "ABBABAAB"
+
+
+def lane(levels, net, x):
+    """Lane of a matched net at x: the p side takes the near lane left of
+    the axis and the far one right of it, the n side the other way round."""
+    near = (net in ("inp", "xp")) == (x < 0)
+    return levels[0] if near else levels[1]
 
 
 def draw_cmp(layout):
@@ -117,6 +126,25 @@ def draw_cmp(layout):
         else:
             vbar("met1", x, unit.strip_y[1] - 0.1, y_rail)
 
+    def cross_lanes(levels, reach_p, reach_n):
+        """Both lanes of a matched pair from their outermost reaches. The
+        n side stays in met2 and changes level at the axis; the p side
+        crosses over it in met3 between -0.6 and 0.6, and its met2 runs
+        0.6 further out at both ends to match the n side's length."""
+        left_p  = min(x for x in reach_p if x < 0)
+        right_p = max(x for x in reach_p if x > 0)
+        left_n  = min(x for x in reach_n if x < 0)
+        right_n = max(x for x in reach_n if x > 0)
+        hbar("met2", left_p - 0.6, -0.6, levels[0])
+        hbar("met2", 0.6, right_p + 0.6, levels[1])
+        hbar("met2", left_n, 0.0, levels[1])
+        hbar("met2", 0.0, right_n, levels[0])
+        vbar("met2", 0.0, levels[0], levels[1], 0.3)
+        via2(drawing, -0.6, levels[0])
+        via2(drawing, 0.6, levels[1])
+        hbar("met3", -0.6, 0.6, levels[0], 0.33)
+        vbar("met3", 0.6, levels[0], levels[1], 0.33)
+
     def drain(unit_n, unit_p, index_n, index_p, extend=()):
         """met2 from an n strip to a p strip, optionally extended."""
         xn, yn = strip_via(unit_n, index_n, unit_n.strip_y[1] - 0.16)
@@ -158,8 +186,9 @@ def draw_cmp(layout):
     for side, unit in pairs:
         net = "inp" if side == "A" else "inn"
         x   = unit.strips[1]
-        vbar("met1", x, LANE[net] - 0.16, unit.gate_y[1])
-        via1(drawing, x, LANE[net], "y")
+        y   = lane(GATE, net, x)
+        vbar("met1", x, y - 0.16, unit.gate_y[1])
+        via1(drawing, x, y, "y")
         reach[net].append(x)
 
     # Strips up to the drain lanes
@@ -167,26 +196,27 @@ def draw_cmp(layout):
     for k, (side, unit) in enumerate(pairs):
         nets[2 + 2 * k] = "xp" if side == "A" else "xn"
     top = pairs[0][1].strip_y[1]
+    drains = {"xp": [], "xn": []}
     for x, net in zip(strip, nets):
-        vbar("met1", x, top - 0.1, LANE[net] + 0.16)
-        via1(drawing, x, LANE[net], "y")
-    span = max(abs(x) for x, net in zip(strip, nets) if net != "tail")
-    hbar("met2", strip[0], strip[-1], LANE["tail"])
-    hbar("met2", -span, span, LANE["xp"])
-    hbar("met2", -span, span, LANE["xn"])
+        y = TAIL if net == "tail" else lane(DRAIN, net, x)
+        vbar("met1", x, top - 0.1, y + 0.16)
+        via1(drawing, x, y, "y")
+        if net != "tail":
+            drains[net].append(x)
+    hbar("met2", strip[0], strip[-1], TAIL)
+    cross_lanes(DRAIN, drains["xp"], drains["xn"])
 
     # p-tap columns beside the row, down to the bottom rail on the right
     tap_x = -x0 + 0.34 + 0.205
-    # Their contacts stop 0.4 short of the rails they meet, whose contact
-    # pitch is their own, and bare tap, li and met1 join them.
+    # Their contacts stop 0.4 short of the rail they meet, whose contact
+    # pitch is its own, and bare tap, li and met1 join them.
     for sign in (-1, 1):
-        x      = sign * tap_x
-        bottom = 0.0 if sign > 0 else PAIR_Y
-        tap(drawing, x - 0.205, bottom + 0.6, x + 0.205, LI_RAIL - 0.6, "p")
-        box("tap", x - 0.205, bottom, x + 0.205, LI_RAIL)
-        box("psdm", x - 0.205 - IMPLANT, bottom, x + 0.205 + IMPLANT, LI_RAIL)
-        vbar("li", x, bottom, LI_RAIL, CONTACT)
-        vbar("met1", x, bottom, SIDE_RAIL)
+        x = sign * tap_x
+        tap(drawing, x - 0.205, PAIR_Y, x + 0.205, LI_RAIL - 0.6, "p")
+        box("tap", x - 0.205, PAIR_Y, x + 0.205, LI_RAIL)
+        box("psdm", x - 0.205 - IMPLANT, PAIR_Y, x + 0.205 + IMPLANT, LI_RAIL)
+        vbar("li", x, PAIR_Y, LI_RAIL, CONTACT)
+        vbar("met1", x, PAIR_Y, SIDE_RAIL)
         drawing.label("met1", x, PAIR_Y + PAIR_W / 2, "vss")
 
     # --------------------------------------------------------------------------
@@ -200,27 +230,28 @@ def draw_cmp(layout):
         CAP_Y + 12 + MIM_BOTTOM)
     island_x = {"inp": -4.5, "inn": 4.5}
     for net, x in island_x.items():
-        y = LANE[net]
+        y = lane(GATE, net, x)
         via2(drawing, x, y)
         box("met3", x - 0.2, y - 0.2, x + 0.2, 8.2)
         box("via3", x - 0.1, 7.8, x + 0.1, 8.0)
         box("met4", x - 0.25, 7.65, x + 0.25, caps[net].top[1] + 0.5)
         reach[net].append(x)
 
-    # Bottom plates to the right p-tap column through a met3 tab
+    # Bottom plates to the vss trunk at the right edge through a met3 tab
+    x_vss = RIGHT - 0.5
     tab_y = CAP_Y + 6.0
-    box("met3", 12.5, tab_y - 0.3, 12.95, tab_y + 0.3)
-    via2(drawing, 12.75, tab_y)
-    hbar("met2", tap_x, 12.75, tab_y)
-    via1(drawing, tap_x, tab_y, "y")
+    box("met3", 12.5, tab_y - 0.3, x_vss + 0.2, tab_y + 0.3)
+    via2(drawing, x_vss, tab_y)
+    via1(drawing, x_vss, tab_y - 0.4, "y")
+    vbar("met2", x_vss, tab_y - 0.4, tab_y)
 
     # --------------------------------------------------------------------------
     # Gate band
     # --------------------------------------------------------------------------
 
     yb  = CHANNEL_B
-    gxs = {"S": -6.9, "E2": -5.7, "E1": -4.5, "F": -3.3, "Kp": -2.1,
-           "Kn": 2.1}
+    gxs = {"Kp": -8.2, "S": -7.0, "E2": -5.8, "E1": -4.6, "F": -3.4,
+           "Kn": 8.2}
     small = (0.42, 0.15)
     s_col  = column(gxs["S"], yb, n=small, p=(0.84, 0.15))
     e2_col = column(gxs["E2"], yb, n=small, p=(1.68, 0.15))
@@ -231,9 +262,10 @@ def draw_cmp(layout):
 
     # Transmission gates, straps outward and strips in li, since metal
     # along the strips would add to the load that an open gate puts on
-    # outp and outn
+    # outp and outn. They stand 1.6 from the axis, so that their risers to
+    # the gate lanes clear the lanes' crossing.
     tg = {}
-    for name, gx in (("p", -0.7), ("n", 0.7)):
+    for name, gx in (("p", -1.6), ("n", 1.6)):
         n_unit = mos(drawing, gx - STRIP - 0.075, yb - 0.365 - 2.0, "n", 2.0,
                      0.15, 1, lvt=True, gate="bottom", metal=False)
         p_unit = mos(drawing, gx - STRIP - 0.175, yb + 0.365, "p", 2.0, 0.35,
@@ -245,33 +277,35 @@ def draw_cmp(layout):
                 p_unit.strip_y[0] + 0.1)
             box("li", min(a, b) - CONTACT / 2, yb - CONTACT / 2,
                 max(a, b) + CONTACT / 2, yb + CONTACT / 2)
+        box("lvtn", gx - 0.645, n_unit.gate_y[0] - 0.2, gx + 0.645,
+            p_unit.gate_y[1] + 0.2)
         tg[name] = (n_unit, p_unit)
-    box("lvtn", -1.345, tg["p"][0].gate_y[0] - 0.2, 1.345,
-        tg["p"][1].gate_y[1] + 0.2)
 
     # Sources to the rails
-    for unit in (s_col["n"], e2_col["n"], e1_col["n"], f_col["n"], kp):
+    for unit in (s_col["n"], e2_col["n"], e1_col["n"], f_col["n"]):
         to_rail(unit, 1, 0.0)
-    to_rail(kn, 0, 0.0)
+    to_rail(kp, 0, 0.0)
+    to_rail(kn, 1, 0.0)
     for unit in (s_col["p"], e1_col["p"], f_col["p"]):
         to_rail(unit, 1, NTAP_B)
 
-    # sense in from the bottom edge, sense_b out to E1, Kp and Kn on met3
+    # sense in from the bottom edge, sense_b out on met3 to E1 and to the
+    # clamps at both ends
     pad_via(gxs["S"], yb, gxs["S"] + 0.5)
     vbar("met2", gxs["S"] + 0.5, -0.4, yb)
     drawing.label("met2", gxs["S"] + 0.5, -0.25, "sense")
     x_sb = drain(s_col["n"], s_col["p"], 0, 0)
     y_sb = yb - 0.35
     up3(x_sb, y_sb)
-    for gx, x in ((gxs["E1"], gxs["E1"] + 0.5), (gxs["Kp"], gxs["Kp"] + 0.5),
-                  (gxs["Kn"], gxs["Kn"] - 0.5)):
+    for gx, x in ((gxs["E1"], gxs["E1"] + 0.5), (gxs["Kp"], gxs["Kp"] - 0.5),
+                  (gxs["Kn"], gxs["Kn"] + 0.5)):
         pad_via(gx, yb, x)
         riser(x, y_sb, yb)
         up3(x, y_sb)
-    hbar("met3", x_sb, gxs["Kn"] - 0.5, y_sb)
+    hbar("met3", gxs["Kp"] - 0.5, gxs["Kn"] + 0.5, y_sb)
 
     # NOR: E2 and E1 nMOS in parallel on en, pMOS in series through en_s
-    y_en = 0.47
+    y_en = 0.57
     x_en = drain(e2_col["n"], e2_col["p"], 0, 0, extend=(y_en,))
     strip_via(e1_col["n"], 0)
     vbar("met2", e1_col["n"].strips[0], y_en, sum(e1_col["n"].strip_y) / 2)
@@ -279,70 +313,77 @@ def draw_cmp(layout):
     box("met1", e2_col["p"].strips[1] - half, y_s - 0.15,
         e1_col["p"].strips[0] + half, y_s + 0.15)
 
-    # clk from the left edge on met3 into E2
-    y_clk = yb + 0.35
+    # clk from the left edge on met3 under the band into E2
+    y_clk = 1.1
     pad_via(gxs["E2"], yb, gxs["E2"] + 0.5)
-    riser(gxs["E2"] + 0.5, yb, y_clk)
+    riser(gxs["E2"] + 0.5, y_clk, yb)
     up3(gxs["E2"] + 0.5, y_clk)
     x_clk = -12.3
     hbar("met3", x_clk, gxs["E2"] + 0.5, y_clk)
     up3(x_clk, y_clk)
 
-    # en: NOR output to F and down to both TG nMOS gates
-    pad_via(gxs["F"], yb, gxs["F"] + 0.5)
-    vbar("met2", gxs["F"] + 0.5, y_en, yb)
-    x_tg_en = -1.4
-    hbar("met2", x_en, x_tg_en, y_en)
-    via1(drawing, x_tg_en, y_en, "x")
-    n_p, n_n = tg["p"][0], tg["n"][0]
-    box("met1", x_tg_en - 0.13, n_p.gate_y[0], n_n.gate_x[1], n_p.gate_y[1])
-
-    # en_b: F output up to both TG pMOS gates
-    p_p, p_n = tg["p"][1], tg["n"][1]
+    # en and en_b: met2 lines on both TG gate pads, drawn as far right of
+    # the axis as their feeds come from the left
+    n_p, p_p = tg["p"]
     y_enb = sum(p_p.gate_y) / 2
     x_enb = drain(f_col["n"], f_col["p"], 0, 0, extend=(y_enb,))
-    x_tg_enb = -1.3
-    hbar("met2", x_enb, x_tg_enb, y_enb)
-    via1(drawing, x_tg_enb, y_enb, "x")
-    box("met1", x_tg_enb - 0.13, p_p.gate_y[0], p_n.gate_x[1], p_p.gate_y[1])
+    pad_via(gxs["F"], yb, gxs["F"] + 0.5)
+    vbar("met2", gxs["F"] + 0.5, y_en, yb)
+    hbar("met2", x_en, -x_en, y_en)
+    hbar("met2", x_enb, -x_enb, y_enb)
+    for name in ("p", "n"):
+        n_unit, p_unit = tg[name]
+        for unit in (n_unit, p_unit):
+            via1(drawing, sum(unit.gate_x) / 2, sum(unit.gate_y) / 2, "x")
 
-    # outp and outn: the outer strips down to the bottom edge
+    # outp and outn: the outer strips down to the bottom edge in met3,
+    # under which en passes in met2
     for name, index, net in (("p", 0, "outp"), ("n", 1, "outn")):
         unit = tg[name][0]
         x    = unit.strips[index]
         li_via1(drawing, x, 1.2)
-        vbar("met2", x, -0.4, 1.2)
-        drawing.label("met2", x, -0.25, net)
+        vbar("met2", x, 1.2, 1.6)
+        via2(drawing, x, 1.6)
+        vbar("met3", x, -0.4, 1.6, 0.33)
+        drawing.label("met3", x, -0.25, net)
 
     # inp and inn: the inner strips and the clamps up to their lanes
-    for name, index, clamp, k_index, net in (("p", 1, kp, 0, "inp"),
-                                             ("n", 0, kn, 1, "inn")):
+    for name, index, clamp, k_index, net in (("p", 1, kp, 1, "inp"),
+                                             ("n", 0, kn, 0, "inn")):
         unit = tg[name][1]
         x    = unit.strips[index]
+        y    = lane(GATE, net, x)
         li_via1(drawing, x, 4.8)
         vbar("met2", x, 4.8, 5.2)
         via2(drawing, x, 5.2)
-        vbar("met3", x, 5.2, LANE[net], 0.3)
-        via2(drawing, x, LANE[net])
+        vbar("met3", x, 5.2, y, 0.33)
+        via2(drawing, x, y)
         reach[net].append(x)
         xk, yk = strip_via(clamp, k_index)
+        y = lane(GATE, net, xk)
         vbar("met2", xk, yk, 4.5)
         via2(drawing, xk, 4.5)
-        vbar("met3", xk, 4.5, LANE[net], 0.3)
-        via2(drawing, xk, LANE[net])
+        vbar("met3", xk, 4.5, y, 0.33)
+        via2(drawing, xk, y)
         reach[net].append(xk)
+    cross_lanes(GATE, reach["inp"], reach["inn"])
 
-    for net, xs in reach.items():
-        hbar("met2", min(xs), max(xs), LANE[net])
-
-    # Rails, n-well and implants of the band
+    # Rails, n-well and implants of the band, the n-tap rail over both
+    # clamps alike
     tap(drawing, LEFT + 0.3, -0.205, RIGHT - 0.3, 0.205, "p")
     drawing.label("met1", -10.0, 0.0, "vss")
-    tap(drawing, LEFT + 0.3, NTAP_B - 0.205, 1.4, NTAP_B + 0.205, "n")
-    box("nwell", LEFT + 0.1, yb + 0.1, 1.6, NTAP_B + 0.385)
-    box("nsdm", gxs["S"] - 0.49, yb - 0.365 - 0.42 - IMPLANT, gxs["Kn"] + 0.49,
-        yb - 0.365 + IMPLANT)
-    box("psdm", gxs["S"] - 0.49, yb + 0.365 - IMPLANT, 1.29,
+    box("met1", x_vss - 0.2, 0.0, x_vss + 0.2, SIDE_RAIL)
+    tap(drawing, LEFT + 0.3, NTAP_B - 0.205, 8.6, NTAP_B + 0.205, "n")
+
+    # A met2 copy of the n-tap rail under the gate lanes shields them from
+    # the enable logic, which would otherwise couple to the nearer lane
+    hbar("met2", -8.6, 8.6, NTAP_B)
+    for k in range(9):
+        via1(drawing, -8.4 + 2.1 * k, NTAP_B, "x")
+    box("nwell", LEFT + 0.1, yb + 0.1, 8.8, NTAP_B + 0.385)
+    box("nsdm", gxs["Kp"] - 0.49, yb - 0.365 - 0.42 - IMPLANT,
+        gxs["F"] + 0.49, yb - 0.365 + IMPLANT)
+    box("psdm", gxs["S"] - 0.49, yb + 0.365 - IMPLANT, gxs["F"] + 0.49,
         yb + 0.365 + 2.0 + IMPLANT)
 
     # --------------------------------------------------------------------------
@@ -370,8 +411,9 @@ def draw_cmp(layout):
     for unit, index, net in ((m3, 1, "xp"), (m4, 0, "xn"),
                              (mtail, 1, "tail")):
         x = unit.strips[index]
-        vbar("met1", x, LANE[net] - 0.16, unit.strip_y[0] + 0.1)
-        via1(drawing, x, LANE[net], "y")
+        y = TAIL if net == "tail" else lane(DRAIN, net, x)
+        vbar("met1", x, y - 0.16, unit.strip_y[0] + 0.1)
+        via1(drawing, x, y, "y")
 
     # li p-tap rail under the latch, contacted at the Mtail source and the
     # columns
@@ -383,10 +425,16 @@ def draw_cmp(layout):
                 LICON_INSET)
     box("li", -tap_x - CONTACT / 2, LI_RAIL - CONTACT / 2,
         tap_x + CONTACT / 2, LI_RAIL + CONTACT / 2)
-    x_vss = mtail.strips[0]
-    box("mcon", x_vss - CONTACT / 2, LI_RAIL - CONTACT / 2,
-        x_vss + CONTACT / 2, LI_RAIL + CONTACT / 2)
-    vbar("met1", x_vss, LI_RAIL - 0.145, mtail.strip_y[0] + 0.1)
+    x_src = mtail.strips[0]
+    box("mcon", x_src - CONTACT / 2, LI_RAIL - CONTACT / 2,
+        x_src + CONTACT / 2, LI_RAIL + CONTACT / 2)
+    vbar("met1", x_src, LI_RAIL - 0.145, mtail.strip_y[0] + 0.1)
+
+    # A vss line mirrors Mtail's source strip about the axis, so that M4's
+    # xn strip has the neighbour that M3's xp strip has
+    box("mcon", -x_src - CONTACT / 2, LI_RAIL - CONTACT / 2,
+        -x_src + CONTACT / 2, LI_RAIL + CONTACT / 2)
+    vbar("met1", -x_src, LI_RAIL - 0.145, mtail.strip_y[1])
 
     # lp and ln: drains of each side in a met2 block, crossed in met3
     lp_x = drain(m3, m5, 0, 0)
@@ -414,17 +462,25 @@ def draw_cmp(layout):
         x, y = strip_via(unit, index)
         vbar("met2", x, yc + 0.035, y)
         via2(drawing, x, yc + 0.035)
-        vbar("met3", x, LANE[net], yc + 0.035, 0.3)
-        via2(drawing, x, LANE[net])
+        vbar("met3", x, lane(DRAIN, net, x), yc + 0.035, 0.33)
+        via2(drawing, x, lane(DRAIN, net, x))
 
-    # clk_i: Mtail and the reset gates from one met3 lane over the p row
-    y_ck = yc + 1.15
+    # clk_i on two met3 lanes, over and under the cross lanes at equal
+    # distances and joined at both ends, so that it couples to lp and ln
+    # alike. Mtail's gate takes it from both.
+    y_ck, y_ck_low = yc + 1.15, yc - 1.15
     box("met1", -4.12, yc - 0.145, -2.83, yc + 0.145)
     box("met1", 2.83, yc - 0.145, 4.12, yc + 0.145)
-    for x in (-2.975, -0.395, 2.975):
+    for x in (-2.975, 2.975):
         via1(drawing, x, yc, "y")
         vbar("met2", x, yc, y_ck)
         via2(drawing, x, y_ck)
+        vbar("met3", x, y_ck_low, y_ck, 0.33)
+    via1(drawing, -0.395, yc, "y")
+    vbar("met2", -0.395, y_ck_low, y_ck)
+    via2(drawing, -0.395, y_ck)
+    via2(drawing, -0.395, y_ck_low)
+    hbar("met3", -2.975, 2.975, y_ck_low)
 
     # Sources
     for unit, index in ((m5, 1), (m6, 0), (resets["R1"], 0),
@@ -558,6 +614,7 @@ def draw_cmp(layout):
 
     for x0_, x1_ in ((LEFT + 0.8, -4.6), (4.6, RIGHT - 0.8)):
         tap(drawing, x0_, SIDE_RAIL - 0.205, x1_, SIDE_RAIL + 0.205, "p")
+    box("met1", RIGHT - 1.2, SIDE_RAIL - 0.13, x_vss + 0.2, SIDE_RAIL + 0.13)
     tap(drawing, LEFT + 0.3, TOP_RAIL - 0.205, RIGHT - 0.5,
         TOP_RAIL + 0.205, "n")
     drawing.label("met1", 0.0, TOP_RAIL, "vdd")

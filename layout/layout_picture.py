@@ -9,9 +9,9 @@ import klayout.db as db
 import klayout.lay as lay
 
 CELLS   = ["bodpga_input", "bodpga_output", "bodpga_matrix", "bodpga_cmfb",
-           "bodpga_bias"]
+           "bodpga_bias", "bodpga_dac", "bodpga_cmp"]
 GAP     = 10.0                 # um between blocks
-WIDTH   = 1200                 # pixels
+WIDTH   = 1400                 # pixels
 HEIGHT  = 560
 NOTE    = (255, 0)             # names and scale bar, not a kit layer
 TEXT_UM = 4.0                  # height of a block name
@@ -26,7 +26,7 @@ HIDDEN  = {(66, 13), (67, 5), (68, 5), (69, 5), (70, 5), (71, 5), (68, 16),
 
 
 def joined_layout(folder):
-    """The three blocks side by side under one top cell."""
+    """The blocks side by side under one top cell."""
     layout = db.Layout()
     layout.dbu = 0.001
     top    = layout.create_cell("bodpga_blocks")

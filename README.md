@@ -14,15 +14,20 @@ the input holds the copy at M6's drain voltage at every corner.
 
 The IP comes at two levels. bodpga is the specified core, one channel with
 its bias. bodpga_iq is the matched I/Q pair, two channels on one shared bias,
-whose rows of image rejection, crosstalk, power and function are the
-project's own. The pair does not cancel its DC offset yet.
+whose rows of image rejection, crosstalk, power, offset and function are the
+project's own. The pair cancels its own DC offset, so it can drive a
+DC-coupled ADC. Each channel carries a trim current DAC and a comparator on
+its outputs, and a controller in SystemVerilog calibrates every code of
+both channels at power-up and applies the word of the code in use.
 
 ## 1 Block diagram
 
-The core has five blocks, one SPICE subcircuit each under design/.
-design/bodpga_channel.spice joins the input stage, second stage, load matrix
-and common-mode loop of one channel, and design/bodpga.spice adds the bias
-block to one channel.
+The core has seven blocks, one SPICE subcircuit each under design/.
+design/bodpga_channel.spice joins the input stage, second stage, load matrix,
+common-mode loop, trim DAC and comparator of one channel, and
+design/bodpga.spice adds the bias block to one channel. The diagram shows
+the signal path. The DAC sinks its current at the sources of the cascodes
+in the second stage, and the comparator taps outp and outn.
 
 ```
                  vdd           ibias (10 uA in)
@@ -63,7 +68,9 @@ the project's own.
 
 The pair, design/bodpga_iq.spice, holds two channels and one bias block.
 vbp, vbn and vref drive gates only, so the channels share them at no cost in
-DC and see the same references. Both channels take the same gain pins.
+DC and see the same references. Both channels take the same gain pins, and
+the controller, rtl/bodpga_dcoc.sv, drives them and each channel's trim
+pins.
 
 ```
                             ibias (10 uA in)
@@ -77,10 +84,15 @@ DC and see the same references. Both channels take the same gain pins.
           +-----------------+           +-----------------+
  inp_i -->| bodpga_channel  |--> outp_i | bodpga_channel  |--> outp_q
  inn_i -->| I: input, output|--> outn_i | Q: input, output|--> outn_q
-          | matrix, cmfb    |           | matrix, cmfb    |<-- inp_q
-          +-----------------+           +-----------------+<-- inn_q
-                   ^                             ^
-                   +------ degen, load[3:0] -----+
+          | matrix, cmfb,   |           | matrix, cmfb,   |<-- inp_q
+          | dac, cmp        |           | dac, cmp        |<-- inn_q
+          +-----------------+           +-----------------+
+            ^ dac_i   | cmp_i             ^ dac_q   | cmp_q
+            |         v                   |         v
+          +---------------------------------------------+
+          | bodpga_dcoc: gain decode, search, word table |<-- clk rst_n
+          +---------------------------------------------+<-- cal gain[3:0]
+                degen, load[3:0], half, sense, strobe, ready
 ```
 
 ## 2 Results
@@ -205,7 +217,11 @@ shunt's centre. The common-mode loop has its Rcm units of both sides
 interdigitated with dummies, its OTA pair drawn ABBA and the MIM capacitor
 beside the OTA. The bias block has its mirror units drawn ABBA and the two
 halves of the vref divider interdigitated with dummies, so vref is a ratio
-of units. The picture below shows the five blocks with a 20 um scale bar.
+of units. The trim DAC's 63 unit sinks and its half unit fill one array in
+which every binary group of two units or more shares the array's centre,
+with dummy units at the row ends. The comparator's input pair is drawn
+interdigitated with dummies and its two hold capacitors side by side. The
+picture below shows the seven blocks with a 20 um scale bar.
 It is made from the built GDS by `make picture` (layout/layout_picture.py)
 and committed as doc/layout.png.
 
@@ -230,11 +246,19 @@ matplotlib, which the target installs). After a run of the pair's
 configuration, `make irr-plot` draws its image rejection over the samples
 and prints the worst sample of each code. `make sensitivity` runs the pair's
 gain difference with mismatch in one group of devices at a time
-(sweeps/sensitivity.toml, outside CI).
+(sweeps/sensitivity.toml, outside CI). `make trim` runs the trim search
+and the calibrating function run at their corners and samples
+(signoff/bodpga_trim.toml, outside CI, about an hour of processor time),
+and `make offset-plot` then draws the residual offsets over the samples.
+`make cosim` compiles the controller for ngspice's d_cosim, which the pair's
+function bench needs, `make logic` runs the controller's bench and reset
+test in Icarus, and `make flow` its stock OpenROAD flow.
 
-The tools needed are ngspice, KLayout with its Python module ($PYTHON_EXE,
-by default /opt/eda/bin/python3), Magic, Python 3 with numpy, GNU make, the
-SKY130 PDK under $PDK_ROOT and `signoff`, the project's sign-off command. The
+The tools needed are ngspice with its d_cosim code model, KLayout with its
+Python module ($PYTHON_EXE, by default /opt/eda/bin/python3), Magic, Icarus
+Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Python
+3 with numpy, GNU make, the SKY130 PDK under $PDK_ROOT and `signoff`, the
+project's sign-off command. The
 last line of `signoff run` is its verdict, and only SIGNOFF PASS is a
 sign-off. SIGNOFF OPEN means that every failure is listed in signoff/pending.
 
@@ -242,8 +266,9 @@ sign-off. SIGNOFF OPEN means that every failure is listed in signoff/pending.
 
 doc/datasheet.rst is the datasheet: pins, the gain and pin settings of every
 code, the electrical characteristics with the source of each figure, typical
-curves, the model with its parameters at each corner, the layout and the
-I/Q pair. doc/design_review.rst keeps the findings of the plan reviews with
-the rows that cover them, and doc/design_notes.rst the design failures met
-and their fixes, the runs at the crossings of the ranges, the changes made
-once the blocks were drawn and the matching of the pair.
+curves, the model with its parameters at each corner, the layout, the I/Q
+pair and its offset cancellation. doc/design_review.rst keeps the findings
+of the plan reviews with the rows that cover them, and doc/design_notes.rst
+the design failures met and their fixes, the runs at the crossings of the
+ranges, the changes made once the blocks were drawn, the matching of the
+pair and the first runs of the offset trim.
