@@ -103,16 +103,17 @@ Code k has the nominal gain 2.5 (k + 1) dB. The table gives the pin
 settings of each code with its gain at 2 MHz at tt from the transistors
 and from the model, and the largest gain error over the five corners. All
 figures come from one run of `signoff run signoff/bodpga.toml`, with all
-five leaves extracted from their layouts.
+seven leaves extracted from their layouts. The trim DAC is held at word zero
+and the comparator's taps are open, as in normal operation.
 
 ====  ============  =====  ============  ===============  ================  ================  =======
 Code  Nominal (dB)  degen  load3..load0  Gain at tt (dB)  Model at tt (dB)  Worst error (dB)  Corner
 ====  ============  =====  ============  ===============  ================  ================  =======
 7     20.0          0      0000          20.10            20.10             +0.268            ff_cold
 6     17.5          0      0001          17.52            17.52             -0.215            ss_hot
-5     15.0          0      0011          14.96            14.96             -0.200            ss_hot
+5     15.0          0      0011          14.96            14.96             -0.201            ss_hot
 4     12.5          0      0111          12.39            12.39             -0.214            ss_hot
-3     10.0          1      0000          10.09            10.09             +0.211            ff_cold
+3     10.0          1      0000          10.08            10.09             +0.211            ff_cold
 2     7.5           1      0001          7.51             7.51              -0.172            ss_hot
 1     5.0           1      0011          4.95             4.95              -0.155            ss_hot
 0     2.5           1      0111          2.39             2.38              -0.167            ss_hot
@@ -131,7 +132,7 @@ ff_hot (ff, 1.98 V, -40 and 85 C, resistors and capacitors low). The source
 is 1 kOhm per side at 0.9 V common mode, ibias is 10 uA and each output is
 loaded by 2 pF unless the row says otherwise.
 
-In the source column, extracted blocks means that all five leaves were
+In the source column, extracted blocks means that all seven leaves were
 simulated from their extracted layouts (capacitance only), and the wiring
 between blocks from the estimate in design/bodpga_channel.spice, because
 the top level is not drawn. Model rows are judged on the
@@ -144,32 +145,33 @@ The table comes from the same run as section 3.
 ==================================================================  ==================  ========  ========  =========================  ================  =======
 Row                                                                 Limit               At tt     Worst     Where                      Source            Kind
 ==================================================================  ==================  ========  ========  =========================  ================  =======
-Gain at 2 MHz against its nominal step, every code                  -1 to 1 dB          -0.1148   0.2681    ff_cold code=7             extracted blocks  binding
-Gain at 2 MHz against its nominal step, every code, mismatch        -1 to 1 dB          -0.1957   -0.1957   tt code=0 sample 6         extracted blocks  binding
--3 dB bandwidth, 20 dB code, 2 pF per output                        at least 8 MHz      14.21     12.38     ss_hot                     extracted blocks  binding
+Gain at 2 MHz against its nominal step, every code                  -1 to 1 dB          -0.1147   0.268     ff_cold code=7             extracted blocks  binding
+Gain at 2 MHz against its nominal step, every code, mismatch        -1 to 1 dB          -0.1987   -0.1987   tt code=0 sample 6         extracted blocks  binding
+-3 dB bandwidth, 20 dB code, 2 pF per output                        at least 8 MHz      14.2      12.37     ss_hot                     extracted blocks  binding
 Input-referred noise at 2 MHz, 20 dB code, source excluded          at most 40 nV/rtHz  26.18     30.18     ss_hot                     extracted blocks  binding
-HD3 at 0.6 Vpp differential output and 2 MHz                        at most -40 dBc     -50.33    -45.76    ss_hot code=0              extracted blocks  binding
-Phase margin of each gm-boost loop                                  at least 45 deg     74.51     72.23     ff_cold cload=0.7p code=4  extracted blocks  binding
-Phase margin of the common-mode loop                                at least 45 deg     60.29     59.32     ff_cold cload=2p code=0    extracted blocks  binding
+HD3 at 0.6 Vpp differential output and 2 MHz                        at most -40 dBc     -50.33    -45.78    ss_hot code=0              extracted blocks  binding
+Phase margin of each gm-boost loop                                  at least 45 deg     74.58     72.31     ff_cold cload=0.7p code=4  extracted blocks  binding
+Phase margin of the common-mode loop                                at least 45 deg     60.51     59.41     ff_cold cload=2p code=0    extracted blocks  binding
 Supply power at 1.8 V, 27 C, 20 dB code, bias and divider included  at most 1.5 mW      1.087     1.087     tt                         extracted blocks  binding
-Whole PGA from power-up, 2 MHz tone, gain against its step          -1 to 1 dB          -0.1253   -0.1253   tt code=0                  extracted blocks  binding
-Whole PGA from power-up, 2 MHz tone, gain against its step          -1 to 1 dB          -0.1253   0.2674    ff_cold code=7             extracted blocks  binding
-Output common mode settled within 20 mV after the supply ramp       at most 10 us       0.01406   0.04847   ss_cold                    extracted blocks  binding
-Model gain against transistor gain at 2 MHz, every code             -0.3 to 0.3 dB      0.004117  0.006122  ss_cold                    model             binding
--3 dB bandwidth, 20 dB code, 2 pF per output                        at least 12 MHz     14.21     12.38     ss_hot                     extracted blocks  stretch
-Input offset from mismatch, before offset cancellation              at most 5 mV        3.665     3.665     tt, sigma of 20 samples    extracted blocks  stretch
-Model gain at 2 MHz against its nominal step, every code            -1 to 1 dB          -0.1164   0.2666    ff_cold                    model             binding
-Model -3 dB bandwidth, 20 dB code, 2 pF per output                  at least 8 MHz      14.14     12.36     ss_hot                     model             binding
+Whole PGA from power-up, 2 MHz tone, gain against its step          -1 to 1 dB          -0.1252   -0.1252   tt code=0                  extracted blocks  binding
+Whole PGA from power-up, 2 MHz tone, gain against its step          -1 to 1 dB          -0.1252   0.2673    ff_cold code=7             extracted blocks  binding
+Output common mode settled within 20 mV after the supply ramp       at most 10 us       0.2564    0.3992    ss_hot                     extracted blocks  binding
+Model gain against transistor gain at 2 MHz, every code             -0.3 to 0.3 dB      0.003974  0.005973  ss_cold                    model             binding
+-3 dB bandwidth, 20 dB code, 2 pF per output                        at least 12 MHz     14.2      12.37     ss_hot                     extracted blocks  stretch
+Input offset from mismatch, before offset cancellation              at most 5 mV        3.657     3.657     tt, sigma of 20 samples    extracted blocks  stretch
+Model gain at 2 MHz against its nominal step, every code            -1 to 1 dB          -0.1164   0.2665    ff_cold                    model             binding
+Model -3 dB bandwidth, 20 dB code, 2 pF per output                  at least 8 MHz      14.12     12.33     ss_hot                     model             binding
 Model input-referred noise at 2 MHz, 20 dB code                     at most 40 nV/rtHz  26.19     30.19     ss_hot                     model             binding
-Gain at 2 MHz of the 0 dB extension code against 0 dB               -1 to 1 dB          -0.1439   -0.1598   ff_hot code=-1             extracted blocks  stretch
-HD3 of the 0 dB extension code at 0.6 Vpp differential output       at most -40 dBc     -41.3     -36.79    ss_cold code=-1            extracted blocks  stretch
+Gain at 2 MHz of the 0 dB extension code against 0 dB               -1 to 1 dB          -0.1438   -0.1597   ff_hot code=-1             extracted blocks  stretch
+HD3 of the 0 dB extension code at 0.6 Vpp differential output       at most -40 dBc     -41.3     -36.8     ss_cold code=-1            extracted blocks  stretch
 ==================================================================  ==================  ========  ========  =========================  ================  =======
 
 Every binding row is met. The first function row runs at tt alone and the
 second at every corner, both from power-up over 20 us with the blocks as
 transistors. The mismatch rows use fixed seeds, 8 samples for the gain and
 20 for the offset. The last stretch row is missed at ss_cold, where code -1
-takes the largest input of any code.
+takes the largest input of any code. The start-up row is set by the bias,
+since the DAC's unit gates load vbn with about 9 pF.
 
 5 Typical curves
 ----------------
@@ -269,19 +271,19 @@ Parameter           tt      ss_cold  ss_hot  ff_cold  ff_hot
 ==================  ======  =======  ======  =======  ======
 Gm, degen 0 (mS)    0.5319  0.4848   0.4565  0.6329   0.5917
 Gm, degen 1 (mS)    0.1680  0.1527   0.1451  0.1989   0.1884
-f_A, degen 0 (MHz)  141     164      124     168      125
-f_A, degen 1 (MHz)  668     836      715     598      457
+f_A, degen 0 (MHz)  141     165      124     169      126
+f_A, degen 1 (MHz)  648     807      690     586      451
 N                   3.9729  3.9686   3.9682  3.9760   3.9751
-RL,eff 0000 (kOhm)  4.833   5.269    5.434   4.126    4.332
+RL,eff 0000 (kOhm)  4.833   5.269    5.434   4.126    4.331
 RL,eff 0001 (kOhm)  3.577   3.925    4.066   3.039    3.197
 RL,eff 0011 (kOhm)  2.657   2.931    3.045   2.250    2.370
 RL,eff 0111 (kOhm)  1.974   2.186    2.276   1.667    1.758
 RL,eff 1111 (kOhm)  1.474   1.637    1.707   1.243    1.311
-C_out 0000 (pF)     2.305   2.335    2.347   2.257    2.270
-C_out 0001 (pF)     2.253   2.282    2.294   2.206    2.220
-C_out 0011 (pF)     2.214   2.242    2.253   2.168    2.182
-C_out 0111 (pF)     2.162   2.189    2.200   2.118    2.131
-C_out 1111 (pF)     2.214   2.230    2.236   2.192    2.197
+C_out 0000 (pF)     2.309   2.339    2.351   2.260    2.274
+C_out 0001 (pF)     2.257   2.286    2.298   2.210    2.223
+C_out 0011 (pF)     2.218   2.246    2.258   2.172    2.185
+C_out 0111 (pF)     2.166   2.193    2.204   2.121    2.135
+C_out 1111 (pF)     2.218   2.234    2.240   2.195    2.201
 ==================  ======  =======  ======  =======  ======
 
 Gm and RL,eff move by about 15% over the corners in opposite directions,
@@ -299,11 +301,11 @@ run. The table gives the worst gain difference over the eight codes.
 =======  =====================  ======================  ============================  ======================  ============================
 Corner   Worst gain delta (dB)  Bandwidth, model (MHz)  Bandwidth, transistors (MHz)  Noise, model (nV/rtHz)  Noise, transistors (nV/rtHz)
 =======  =====================  ======================  ============================  ======================  ============================
-tt       +0.0041                14.14                   14.21                         26.19                   26.18
-ss_cold  +0.0061                12.86                   12.88                         26.69                   26.69
-ss_hot   +0.0055                12.36                   12.38                         30.19                   30.18
-ff_cold  +0.0027                16.92                   17.03                         22.49                   22.48
-ff_hot   +0.0032                15.92                   16.04                         25.39                   25.39
+tt       +0.0040                14.12                   14.20                         26.19                   26.18
+ss_cold  +0.0060                12.84                   12.87                         26.69                   26.69
+ss_hot   +0.0053                12.33                   12.37                         30.19                   30.18
+ff_cold  +0.0026                16.89                   17.02                         22.49                   22.48
+ff_hot   +0.0031                15.90                   16.03                         25.39                   25.39
 =======  =====================  ======================  ============================  ======================  ============================
 
 The gains agree within 0.01 dB because Gm N and Z_out are the Norton
@@ -325,8 +327,10 @@ devices' flicker noise, which leads at every corner.
 =============  =====  =======  ======  =======  ======
 Block          tt     ss_cold  ss_hot  ff_cold  ff_hot
 =============  =====  =======  ======  =======  ======
-bodpga_bias    0.01   0.01     0.01    0.00     0.00
+bodpga_bias    0.01   0.01     0.01    0.00     0.01
 bodpga_cmfb    0.63   0.58     0.75    0.51     0.66
+bodpga_cmp     0.00   0.00     0.00    0.00     0.01
+bodpga_dac     0.00   0.00     0.00    0.00     0.00
 bodpga_input   15.11  14.03    18.19   11.99    15.82
 bodpga_matrix  0.01   0.01     0.01    0.01     0.01
 bodpga_output  21.37  22.70    24.08   19.02    19.85
@@ -341,22 +345,25 @@ which the differential output rejects, and every shunt is off at code 7.
 
 Each leaf is drawn by its own script under layout/ with klayout.db, over a
 module of the unit devices that every block uses. Each passes both DRC decks
-and LVS in its own configuration, signoff/BLOCK.toml, whose row holds with
-that block extracted at tt, ss_cold and ff_hot. The table gives the figures
-of `signoff run` on each of the five configurations.
+and LVS in its own configuration, signoff/BLOCK.toml, whose rows hold with
+that block extracted. The table gives the figures of `signoff run` on each
+of the seven configurations, with the row nearest its limit.
 
-=============  ==========  =====  =====  ========================  ==========================
-Block          Area (um2)  DRC    LVS    Row, block extracted      Worst figure
-=============  ==========  =====  =====  ========================  ==========================
-bodpga_input   1935.5      clean  match  gain error                -0.183 dB, ff_hot, code 4
-bodpga_output  2499.6      clean  match  gain error                -0.182 dB, ff_hot, code 4
-bodpga_matrix  2715.8      clean  match  gain error                -0.185 dB, ff_hot, code 4
-bodpga_cmfb    2543.9      clean  match  common-mode phase margin  60.0 deg, tt, 2 pF, code 0
-bodpga_bias    1859.6      clean  match  function from power-up    -0.134 dB, ff_hot, code 0
-=============  ==========  =====  =====  ========================  ==========================
+=============  ==========  =====  =====  ==========================  ==========================
+Block          Area (um2)  DRC    LVS    Row, block extracted        Worst figure
+=============  ==========  =====  =====  ==========================  ==========================
+bodpga_input   1935.5      clean  match  gain error                  -0.183 dB, ff_hot, code 4
+bodpga_output  2499.6      clean  match  gain error                  -0.182 dB, ff_hot, code 4
+bodpga_matrix  2715.8      clean  match  gain error                  -0.185 dB, ff_hot, code 4
+bodpga_cmfb    2543.9      clean  match  common-mode phase margin    60.0 deg, tt, 2 pF, code 0
+bodpga_bias    1859.6      clean  match  function from power-up      -0.134 dB, ff_hot, code 0
+bodpga_dac     2920.4      clean  match  trim step                   0.795 uA, ff_cold
+bodpga_cmp     1137.4      clean  match  comparator offset, sigma    0.616 mV, tt, 20 samples
+=============  ==========  =====  =====  ==========================  ==========================
 
-The top level is not drawn. The picture shows the five leaves from left to
-right, each named under it, with a 20 um scale bar.
+The top level is not drawn, and neither is the controller's placed and
+routed block beside the analog. The picture shows the seven leaves from
+left to right, each named under it, with a 20 um scale bar.
 
 .. image:: layout.png
 
@@ -423,21 +430,23 @@ cmp_q   output     0 or vdd                        Q decision, outp > outn
 
 The pair's rows are the project's own, since the specification gives no
 figures for the pair. The table comes from one run of `signoff run
-signoff/bodpga_iq.toml` at the five corners of section 4, with all five
+signoff/bodpga_iq.toml` at the five corners of section 4, with all seven
 leaves of both channels extracted (capacitance only) and the mismatch rows
 at 20 samples of fixed seeds. Each row names the corners where it is judged.
 
 ==========================================================  =================  =========  =================  ==============
 Row                                                         Limit              Worst      Where              Corners
 ==========================================================  =================  =========  =================  ==============
-Image rejection at 2 MHz, same input on both, every code    at least 35 dB     40.32      ss_cold, code 3    tt, ss_cold
-Sigma of the gain difference at 2 MHz, 20 dB code           at most 0.08 dB    0.0787     ss_cold            tt, ss_cold
-Crosstalk from I to Q at 2 MHz, 20 dB code                  at most -50 dB     -167.2     ss_hot             all five
-Crosstalk from I to Q at 2 MHz, 20 dB code, mismatch        at most -50 dB     -121.5     tt, sample 10      tt
-Supply power at 1.8 V, 27 C, 20 dB code, bias included      at most 3.0 mW     2.119      tt                 tt
-Both channels from power-up, gain against its step          -1 to 1 dB         -0.125     tt, code 0         tt
-Both channels from power-up, gain against its step          -1 to 1 dB         +0.267     ff_cold, code 7    all five
-Image rejection at 2 MHz, stretch                           at least 40 dB     40.32      ss_cold, code 3    tt, ss_cold
+Image rejection at 2 MHz, same input on both, every code    at least 35 dB     36.76      ss_cold, code 3    tt, ss_cold
+Sigma of the gain difference at 2 MHz, 20 dB code           at most 0.08 dB    0.0738     ss_cold            tt, ss_cold
+Crosstalk from I to Q at 2 MHz, 20 dB code                  at most -50 dB     -144.2     ss_hot             all five
+Crosstalk from I to Q at 2 MHz, 20 dB code, mismatch        at most -50 dB     -98.6      tt, sample 14      tt
+Supply power at 1.8 V, 27 C, 20 dB code, bias included      at most 3.0 mW     2.287      tt                 tt
+Both channels calibrated from power-up, gain against step   -1 to 1 dB         -0.133     tt, code 0         tt
+Both channels calibrated, output offset left                -10 to 10 mV       -0.99      tt, Q, code 7      tt
+Both channels calibrated, words against the trim search     at most 1 step     0          tt                 tt
+Calibration of the nine codes at 16 MHz                     at most 50 us      33.78      tt                 tt
+Image rejection at 2 MHz, stretch                           at least 40 dB     36.76      ss_cold, code 3    tt, ss_cold
 ==========================================================  =================  =========  =================  ==============
 
 Image rejection comes from the gain ratio g and the phase difference phi of
@@ -453,8 +462,15 @@ are the paths between the channels. Without mismatch a tone on I turns into
 no common mode, so the row at every corner reads far below any real
 coupling, and the row with mismatch gives the figure. Coupling through a
 drawn pair and its substrate is not included. The pair's power is that of
-two channels and one bias block, against 1.087 mW for the core with its own
-bias.
+two channels and one bias block with both trim words at full scale, sense
+open and the clock stopped, against 1.087 mW for the core with its own bias
+at word zero.
+
+Every row but the stretch row is met. At codes 0 to 3 the middle segment of
+RS adds to the gain difference, whose sigma there is about 0.10 dB at
+ss_cold against 0.074 dB at the 20 dB code, and two of the 20 samples fall
+below 40 dB. The function rows at every corner belong to `make trim`
+(section 9.7).
 
 8.4 Image rejection against code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -465,14 +481,14 @@ same run, as `make irr-plot` prints it.
 ====  ============  =================
 Code  At tt (dB)    At ss_cold (dB)
 ====  ============  =================
-0     40.83         40.67
-1     41.84         41.29
-2     41.61         41.62
-3     41.61         40.32
-4     41.15         40.84
-5     42.21         41.46
-6     42.84         41.76
-7     41.94         40.37
+0     37.95         38.06
+1     37.69         37.68
+2     37.63         37.08
+3     37.44         36.76
+4     42.12         40.31
+5     41.58         39.53
+6     42.26         40.32
+7     42.10         40.19
 ====  ============  =================
 
 The plot shows every sample. It is drawn by `make irr-plot`

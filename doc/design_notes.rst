@@ -376,6 +376,27 @@ property of the old drawing. The trim range of the offset cancellation is
 to be set from the larger figure.
 
 
+4.4 Image rejection at the degenerated codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the trim DAC and the comparator attached, every device of the pair
+takes a new draw from the same seeds. In that run of `signoff run
+signoff/bodpga_iq.toml`, with all seven leaves of both channels extracted,
+the sigma of the gain difference at the 20 dB code is 0.061 dB at tt and
+0.074 dB at ss_cold. At codes 0 to 3, where degen shorts no segment and
+the middle segment of RS is in the path, it is 0.090 to 0.093 dB at tt and
+0.099 to 0.103 dB at ss_cold. Sample 18 differs by 0.25 dB at code 3 and
+ss_cold, which gives the worst image rejection, 36.8 dB. The 35 dB row
+holds in every sample, and the 40 dB stretch row misses in 14 of the 320
+values, all in samples 13 and 18.
+
+The sensitivity run of section 4.1 judged the growth at the 20 dB code,
+where RS is the two grown outer segments alone. The middle segment is
+still four units and a parallel pair, and with the M6:M14 array it leads
+the difference at code 0. Growing it as RL was grown, two parallel strings
+of nine units a side, is the next step for the stretch row, which stays
+listed in signoff/pending until then.
+
 5 Offset trim
 -------------
 

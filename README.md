@@ -101,8 +101,9 @@ pins.
 
 The figures below come from one run of `signoff run signoff/bodpga.toml` at
 its five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) with the benches
-under benches/. All five leaves are simulated from their extracted layouts
-(capacitance only). The wiring between blocks is an estimate in
+under benches/. All seven leaves are simulated from their extracted layouts
+(capacitance only), the trim DAC at word zero and the comparator's taps
+open. The wiring between blocks is an estimate in
 design/bodpga_channel.spice, since the top level is not drawn. The model
 rows are judged on the figures of bodpga/model.py, whose parameters come
 from the block testbenches under benches/blocks/ in the same run and at the
@@ -111,22 +112,22 @@ same corner.
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | Gain error, every code | within 1.0 dB | +0.268 dB | ff_cold, code 7 | met |
-| Gain error, 8 mismatch samples | within 1.0 dB | -0.196 dB | tt, code 0 | met |
-| Bandwidth, 20 dB code, 2 pF | at least 8 MHz | 12.38 MHz | ss_hot | met |
+| Gain error, 8 mismatch samples | within 1.0 dB | -0.199 dB | tt, code 0 | met |
+| Bandwidth, 20 dB code, 2 pF | at least 8 MHz | 12.37 MHz | ss_hot | met |
 | Input-referred noise at 2 MHz | at most 40 nV/rtHz | 30.2 nV/rtHz | ss_hot | met |
 | HD3 at 0.6 Vpp, codes 0 and 7 | at most -40 dBc | -45.8 dBc | ss_hot, code 0 | met |
-| Phase margin, gm-boost loops | at least 45 deg | 72.2 deg | ff_cold, 0.7 pF, code 4 | met |
-| Phase margin, common-mode loop | at least 45 deg | 59.3 deg | ff_cold, 2 pF, code 0 | met |
+| Phase margin, gm-boost loops | at least 45 deg | 72.3 deg | ff_cold, 0.7 pF, code 4 | met |
+| Phase margin, common-mode loop | at least 45 deg | 59.4 deg | ff_cold, 2 pF, code 0 | met |
 | Power at tt | at most 1.5 mW | 1.087 mW | tt | met |
 | Function from power-up at tt | within 1.0 dB | -0.125 dB | tt, code 0 | met |
 | Function from power-up | within 1.0 dB | +0.267 dB | ff_cold, code 7 | met |
-| Start-up of the output common mode | at most 10 us | 0.048 us | ss_cold | met |
+| Start-up of the output common mode | at most 10 us | 0.399 us | ss_hot | met |
 | Model against transistors, every code | within 0.3 dB | +0.006 dB | ss_cold | met |
 | Model gain error, every code | within 1.0 dB | +0.267 dB | ff_cold | met |
-| Model bandwidth, 20 dB code, 2 pF | at least 8 MHz | 12.36 MHz | ss_hot | met |
+| Model bandwidth, 20 dB code, 2 pF | at least 8 MHz | 12.33 MHz | ss_hot | met |
 | Model input-referred noise | at most 40 nV/rtHz | 30.2 nV/rtHz | ss_hot | met |
-| Bandwidth (stretch) | at least 12 MHz | 12.38 MHz | ss_hot | met |
-| Offset sigma (stretch) | at most 5 mV | 3.67 mV | tt, 20 samples | met |
+| Bandwidth (stretch) | at least 12 MHz | 12.37 MHz | ss_hot | met |
+| Offset sigma (stretch) | at most 5 mV | 3.66 mV | tt, 20 samples | met |
 | Gain error of code -1 (stretch) | within 1.0 dB | -0.160 dB | ff_hot | met |
 | HD3 of code -1 (stretch) | at most -40 dBc | -36.8 dBc | ss_cold | missed |
 
@@ -137,38 +138,49 @@ stays listed in signoff/pending.
 ### 2.2 The I/Q pair
 
 The figures below come from one run of `signoff run signoff/bodpga_iq.toml`
-at the same five corners, with all five leaves of both channels extracted
+at the same five corners, with all seven leaves of both channels extracted
 and the mismatch rows at 20 samples of fixed seeds. Image rejection comes
 from the gain ratio g and phase difference phi of the two channels at
 2 MHz, 10 log10((1 + 2 g cos phi + g^2) / (1 - 2 g cos phi + g^2)). The
 crosstalk bench feeds both channels through one supply line of 1 Ohm and
 1 nH, and the channels also share the bias nets. The pair is not drawn, so
-coupling through its layout and the substrate is not in these figures.
+coupling through its layout and the substrate is not in these figures. The
+function rows calibrate both channels from power-up with the controller
+running in Icarus Verilog through ngspice's d_cosim, with +8 mV at I's
+input and -5 mV at Q's.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Image rejection at 2 MHz, every code, 20 samples | at least 35 dB | 40.3 dB | ss_cold, code 3 | met |
-| Sigma of the gain difference, 20 dB code | at most 0.08 dB | 0.079 dB | ss_cold | met |
-| Crosstalk, 20 dB code | at most -50 dB | -167 dB | ss_hot | met |
-| Crosstalk, 20 dB code, 20 samples | at most -50 dB | -121.5 dB | tt | met |
-| Power of the pair at tt | at most 3.0 mW | 2.119 mW | tt | met |
-| Function of both channels from power-up at tt | within 1.0 dB | -0.125 dB | tt, code 0 | met |
-| Function of both channels from power-up | within 1.0 dB | +0.267 dB | ff_cold, code 7 | met |
-| Image rejection (stretch) | at least 40 dB | 40.3 dB | ss_cold, code 3 | met |
+| Image rejection at 2 MHz, every code, 20 samples | at least 35 dB | 36.8 dB | ss_cold, code 3 | met |
+| Sigma of the gain difference, 20 dB code | at most 0.08 dB | 0.074 dB | ss_cold | met |
+| Crosstalk, 20 dB code | at most -50 dB | -144 dB | ss_hot | met |
+| Crosstalk, 20 dB code, 20 samples | at most -50 dB | -98.6 dB | tt | met |
+| Power of the pair at tt, trim words at full scale | at most 3.0 mW | 2.287 mW | tt | met |
+| Calibrated function of both channels at tt | within 1.0 dB | -0.133 dB | tt, code 0 | met |
+| Output offset after calibration at tt | within 10 mV | -0.99 mV | tt, Q, code 7 | met |
+| Words against the trim search at tt | at most 1 step | 0 | tt | met |
+| Calibration time at 16 MHz | at most 50 us | 33.8 us | tt | met |
+| Image rejection (stretch) | at least 40 dB | 36.8 dB | ss_cold, code 3 | missed |
 
-That run ends in SIGNOFF PASS, with its planted fault caught, and
-`signoff run --release` on each of the seven configurations in signoff/
-ends in SIGNOFF PASS as well. Section 4 of
-the design notes gives the sensitivity run that set which devices were
-grown for this matching.
+That run ends in SIGNOFF PASS, with its planted fault caught. The stretch
+row is missed at codes 0 to 3, where the middle segment of RS, not yet
+grown, adds to the gain difference. Section 4 of the design notes gives the
+sensitivity run that set which devices were grown for this matching, and
+the cause of the stretch miss.
 
-### 2.3 Drawn blocks
+### 2.3 Offset cancellation
+
+{{README_TRIM}}
+
+### 2.4 Drawn blocks
 
 Each leaf also has a configuration of its own, signoff/BLOCK.toml, which
 runs both DRC decks (KLayout's and Magic's), LVS against the block's
-schematic and one row at tt, ss_cold and ff_hot with that block extracted
-and the other leaves from their schematics. The table gives the result of
-`signoff run` on each, where every one ended in SIGNOFF PASS.
+schematic and its rows with that block extracted and the other leaves from
+their schematics. The five blocks of the signal path are judged at tt,
+ss_cold and ff_hot, and the DAC and comparator at their own benches and
+corners. The table gives the result of `signoff run` on each, with the row
+nearest its limit, where every one ended in SIGNOFF PASS.
 
 | Block | Area (um2) | DRC | LVS | Row, block extracted | Worst figure |
 |---|---|---|---|---|---|
@@ -177,10 +189,12 @@ and the other leaves from their schematics. The table gives the result of
 | bodpga_matrix | 2715.8 | clean | match | gain error | -0.185 dB, ff_hot, code 4 |
 | bodpga_cmfb | 2543.9 | clean | match | common-mode phase margin | 60.0 deg, tt, 2 pF, code 0 |
 | bodpga_bias | 1859.6 | clean | match | function from power-up | -0.134 dB, ff_hot, code 0 |
+| bodpga_dac | 2920.4 | clean | match | trim step | 0.795 uA, ff_cold |
+| bodpga_cmp | 1137.4 | clean | match | comparator offset, sigma | 0.616 mV, tt, 20 samples |
 
-### 2.4 Planted faults
+### 2.5 Planted faults
 
-Four planted faults, each a patch under tests/faults/ that signoff applies
+Five planted faults, each a patch under tests/faults/ that signoff applies
 to a copy of the project, must be caught in every run. The table lists them
 with the check that caught them in the runs above.
 
@@ -190,15 +204,17 @@ with the check that caught them in the runs above.
 | m14n_drain_on_p_side.patch | M14n drains drawn onto the p side cascode | lvs, signoff/bodpga_output.toml |
 | m14n_gate_on_p_side.patch | one M14n gate on a_p, in schematic and layout alike | model_gain_error row, signoff/bodpga.toml |
 | iq_q_load_pins_crossed.patch | Q channel's load0 and load1 pins crossed in the pair | irr row, signoff/bodpga_iq.toml |
+| dcoc_strobe_edge.patch | controller reads the decision on the edge that raises strobe | function_iq_offset_tt row, signoff/bodpga_trim.toml |
 
 Three of them pass DRC and LVS, so only a figure can catch them. With the
 load pins crossed, Q switches on its second shunt where I switches on its
-first, and the image rejection falls below 35 dB at codes 2 and 6.
+first, and the image rejection falls below 35 dB at codes 2 and 6. With
+the strobe's own edge, the controller reads each comparator before it has
+decided, and the calibrated pair keeps an offset outside 10 mV.
 
 The open items, with their reasons, are listed in signoff/pending. They
-hold the one stretch row missed and the parts of the offset cancellation
-that are not built yet (the trim DAC, the comparator, the controller and
-their rows).
+hold the two stretch rows missed, HD3 of code -1 and image rejection at
+40 dB.
 
 ## 3 Layout
 
