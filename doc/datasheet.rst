@@ -496,6 +496,221 @@ The plot shows every sample. It is drawn by `make irr-plot`
 
 .. image:: irr_samples.png
 
+9 Offset cancellation
+---------------------
+
+9.1 Description
+~~~~~~~~~~~~~~~
+
+Untrimmed, each channel's output offset at the 20 dB code reaches about
+150 mV at 4 sigma, too much for a DC-coupled ADC. At power-up the
+controller rtl/bodpga_dcoc.sv calibrates every code of both channels
+through the comparator on each channel's outputs and the trim DAC in each
+channel's output branch. It keeps one word per code and channel, and after
+calibration it applies the word of the code on its gain input on the next
+clock, so an AGC step needs no new calibration.
+
+The DAC sinks its current at d_p or d_n, the sources of the cascodes Mc.
+That node is low impedance, so the DAC's capacitance stays off the outputs
+and off the boost loop. An input offset Vos gives Vos Gm N RL,eff at the
+output and a trim current I gives I RL,eff, so the cancelling current is
+Vos Gm N and depends on the degeneration state alone. The controller still
+keeps one word per code, because RL mismatch, the shunts and the
+comparator's own offset add terms that depend on the load word.
+
+9.2 Controller pins
+~~~~~~~~~~~~~~~~~~~
+
+The controller is synthesisable SystemVerilog. Every output is a flip-flop,
+and in the pair every digital signal reaches the analog through a kit
+inverter. The table lists its pins.
+
+======  =========  =====  ===================================================
+Pin     Direction  Width  Function
+======  =========  =====  ===================================================
+clk     input      1      clock, 16 MHz
+rst_n   input      1      asynchronous reset, active low
+cal     input      1      a rising edge starts a calibration
+gain    input      4      gain code, 0 to 7, and 8 for 0 dB
+cmp_i   input      1      I comparator decision, outp_i above outn_i
+cmp_q   input      1      Q comparator decision, outp_q above outn_q
+degen   output     1      degeneration bit of both channels
+load    output     4      load word of both channels
+dac_i   output     7      I trim word, sign then magnitude
+dac_q   output     7      Q trim word, sign then magnitude
+half    output     1      half unit of both DACs, rounding decision
+sense   output     1      closes the comparator gates
+strobe  output     1      comparator clock
+ready   output     1      high once every code is calibrated
+======  =========  =====  ===================================================
+
+The decode of gain into degen and load is that of section 3. Codes 9 to 15
+take the 0 dB row. Before ready rises the word of every code is zero.
+
+9.3 Calibration sequence
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the rising edge of cal the controller raises sense, sets code 0 and
+starts the search. Both channels are searched at once with the same timing,
+each decision taken on the clock edge that ends a one-clock strobe. A
+sample agrees when the output has not crossed zero, so a trial bit is kept
+when the comparator still reads the sign of the untrimmed offset. The table
+lists the steps of one code.
+
+===============================  ======  =================================
+Step                             Clocks  Decision
+===============================  ======  =================================
+code applied, word zero          16      none, the outputs settle
+sign                             1       sign of the untrimmed offset
+bits 5 to 2, each                5       4 clocks of settling, 1 strobe
+bits 1 and 0, each               9       majority of three strobes
+rounding, half unit added        5       one step up if still agreeing
+one code in all                  60
+===============================  ======  =================================
+
+The nine codes take 540 clocks, 33.75 us at 16 MHz. After code 8 sense
+falls, ready rises and the word of the code on gain is applied. A plain
+search ends on the last word that does not overshoot and leaves up to one
+step. The rounding decision with the half unit leaves half a step.
+
+9.4 Trim DAC
+~~~~~~~~~~~~
+
+bodpga_dac has a sign and six binary magnitude bits of 0.75 uA, mirrored
+from vbn by units of W/L 2.85/5.5. Each unit has its own switch, so the
+groups are exact counts of units, and the sign steers the sum to d_p or
+d_n. The half unit is two units in series, half the current. The range covers
+4 sigma of the input offset at the largest Gm N, at ff_cold, and 3 mV at
+the input from the stage ahead. The table gives `signoff run
+signoff/bodpga_dac.toml` with the DAC extracted.
+
+=======  =========  ===============  ==============  =========  =========================  ========================
+Corner   Step (uA)  Full scale (uA)  Half unit (uA)  Leak (nA)  Loss, d_p 0.1 V lower (%)  d_p / d_n at word 0 (fF)
+=======  =========  ===============  ==============  =========  =========================  ========================
+tt       0.745      46.88            0.355           0.026      1.18                       4.30 / 71.1
+ss_cold  0.753      47.41            0.365           0.017      2.08                       4.59 / 74.2
+ss_hot   0.706      44.44            0.334           0.126      1.41                       4.65 / 74.5
+ff_cold  0.795      50.03            0.384           0.020      1.15                       3.92 / 67.3
+ff_hot   0.739      46.53            0.349           0.273      0.84                       3.98 / 67.5
+=======  =========  ===============  ==============  =========  =========================  ========================
+
+The step stays within 0.706 to 0.795 uA over the corners,
+against 0.675 to 0.825 uA. The DNL at the major carry, word 32 against 31,
+has a sigma of 0.095 step over 20 samples at tt, against 0.15. The
+units and the dummies load vbn with about 9 pF in each DAC.
+
+9.5 Comparator
+~~~~~~~~~~~~~~
+
+bodpga_cmp takes the outputs through two lvt transmission gates that close
+only while sense is high and strobe low. The pair then decides on the
+charge held by two 0.29 pF capacitors, a StrongARM latch of 64 um2 of gate
+a side resets between decisions, and an SR latch holds the decision. The
+table gives `signoff run signoff/bodpga_cmp.toml` with the comparator
+extracted.
+
+=======  =================  ==================  =============================
+Corner   Offset sigma (mV)  Decision time (ns)  Added to outp, sense low (fF)
+=======  =================  ==================  =============================
+tt       0.616              2.21                3.20
+ss_cold  0.584              5.30                3.36
+ss_hot   not run            3.65                3.43
+ff_cold  not run            1.41                2.97
+ff_hot   not run            1.53                3.01
+=======  =================  ==================  =============================
+
+The offset is the sigma of 20 samples, each found by a bisection of short
+transients, latch included. The decision time runs from strobe rising at
+the pin to the output at vdd/2 with 1 mV either side of the sample's
+offset. With sense low each output sees only the open gates' junctions and
+overlaps.
+
+9.6 Residual offset
+~~~~~~~~~~~~~~~~~~~
+
+The trim search runs the controller's search on the transistor operating
+points of both channels. For each sample and corner it first measures each
+comparator's offset with a bisection of transients, then sets each trial
+word by alterparam, finds the operating point and decides against that
+comparator's offset, and ends with an operating point at the final words.
+The table gives the residual output offset from `make trim`, 20 samples at
+each corner, every code and channel, all seven leaves extracted. These runs
+are noiseless.
+
+{{DCOC_TABLE}}
+
+The trim range row takes the untrimmed current at the 20 dB code over the
+full scale left after the stage ahead's 3 mV. A sigma of that share of at
+most 0.25 puts the projected 4-sigma word inside full scale. The table
+gives the sigma of the same run.
+
+{{RANGE_TABLE}}
+
+The model adds the term that transient runs leave out. It takes the DAC
+step and the comparator's offset without mismatch from block benches at the
+same corner, and the output noise from .noise. Its residual is a linear sum
+of half a step, the comparator's offset with 3 sigma at its row's limit of
+1 mV, 3 sigma of the DAC's carry at its row's limit of 0.15 step, and 3
+sigma of the output noise at the decisions, with the majority of three
+taken as an average. The table gives the terms in mV at the output for the
+worst code, from `signoff run signoff/bodpga.toml`. The noise term is an
+estimate.
+
+=======  =========  ==========  =========  =====  ====  ==============
+Corner   Half step  Comparator  DAC carry  Noise  Sum   Step at code 7
+=======  =========  ==========  =========  =====  ====  ==============
+tt       1.80       3.12        1.62       2.16   8.70  3.60
+ss_cold  1.99       3.17        1.79       2.08   9.04  3.98
+ss_hot   1.92       3.06        1.72       2.24   8.94  3.83
+ff_cold  1.64       3.17        1.48       2.07   8.36  3.28
+ff_hot   1.59       3.13        1.44       2.22   8.38  3.19
+=======  =========  ==========  =========  =====  ====  ==============
+
+The plot shows every residual of the trim search over the samples. It is
+drawn by `make offset-plot` (scripts/offset_plot.py) from the same run.
+
+.. image:: residual_samples.png
+
+9.7 Calibration in the pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The function run powers up the pair with the controller running in Icarus
+through d_cosim, +8 mV at I's input and -5 mV at Q's through the bench's
+sources. After calibration a 2 MHz tone runs at codes 0 and 7. The run
+prints each channel's gain error, residual offset and words, and the trim
+search on the same case gives the words to compare. The table gives
+`make trim` at every corner, all seven leaves extracted.
+
+{{FUNCTION_TABLE}}
+
+The controller's planted fault samples each decision on the edge that
+raises strobe instead of the one that ends it. {{FAULT_TEXT}}
+
+9.8 Logic
+~~~~~~~~~
+
+The controller has a self-checking bench around a behavioural model of the
+channels, with a seeded offset per code and channel and a comparator with
+offset and noise, and a reset test in Icarus that fails on any unknown
+output. flow/run.sh runs the kit's stock OpenROAD flow for sky130hd at
+16 MHz with a 5% derate. The table gives `signoff run
+signoff/bodpga_dcoc.toml`.
+
+=========================================  =================  ==========
+Row                                        Limit              Figure
+=========================================  =================  ==========
+Failed checks, 29 calibrations, 522 cases  0                  0
+Clocks from cal to ready                   at most 800        540
+Unknown outputs from reset                 0                  0
+Setup slack, ss 100 C 1.60 V               at least 0         44.592 ns
+Hold slack, ss 100 C 1.60 V                at least 0         1.088 ns
+Setup slack, ff -40 C 1.95 V               at least 0         48.113 ns
+Hold slack, ff -40 C 1.95 V                at least 0         0.184 ns
+Routing violations                         0                  0
+DRC violations of the final GDS            0                  0
+Standard cell area, taps included          at most 20000 um2  9654.3 um2
+=========================================  =================  ==========
+
 10 Reproducing the tables
 -------------------------
 
@@ -507,9 +722,14 @@ Tables                              Command
 ==================================  =============================================================
 sections 3, 4, 6.3, 6.4 and 6.5     `signoff run signoff/bodpga.toml`, then `make tables`
 section 5                           `make curves`
-section 7                           `signoff run signoff/bodpga_input.toml` and the other four
+section 7                           `signoff run signoff/bodpga_input.toml` and the other six
 section 8.3                         `signoff run signoff/bodpga_iq.toml`
 section 8.4                         `signoff run signoff/bodpga_iq.toml`, then `make irr-plot`
+section 9.4                         `signoff run signoff/bodpga_dac.toml`
+section 9.5                         `signoff run signoff/bodpga_cmp.toml`
+sections 9.6 and 9.7                `make trim`, then `make offset-plot`
+section 9.6, model terms            `signoff run signoff/bodpga.toml`
+section 9.8                         `signoff run signoff/bodpga_dcoc.toml`
 ==================================  =============================================================
 
 `make tables` prints the tables of sections 3, 4 and 6 with
