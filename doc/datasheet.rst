@@ -635,16 +635,32 @@ word by alterparam, finds the operating point and decides against that
 comparator's offset, and ends with an operating point at the final words.
 The table gives the residual output offset from `make trim`, 20 samples at
 each corner, every code and channel, all seven leaves extracted. These runs
-are noiseless.
+are noiseless. The comparator column is the sigma of both channels'
+comparators as the trim search measured them.
 
-{{DCOC_TABLE}}
+=======  ===================  ====================  ===================  ====================  =====================
+Corner   Worst residual (mV)  Where                 Residual sigma (mV)  Largest word (units)  Comparator sigma (mV)
+=======  ===================  ====================  ===================  ====================  =====================
+tt       -2.91                Q, code 7, sample 1   1.06                 23                    0.684
+ss_cold  -2.95                Q, code 7, sample 19  1.03                 25                    0.680
+ss_hot   -2.90                Q, code 2, sample 19  1.04                 23                    0.688
+ff_cold  -3.43                Q, code 3, sample 19  0.92                 24                    0.702
+=======  ===================  ====================  ===================  ====================  =====================
 
 The trim range row takes the untrimmed current at the 20 dB code over the
 full scale left after the stage ahead's 3 mV. A sigma of that share of at
 most 0.25 puts the projected 4-sigma word inside full scale. The table
-gives the sigma of the same run.
+gives the sigma of the same run and four times it, the share of that room
+which 4 sigma takes.
 
-{{RANGE_TABLE}}
+=======  ==============  ==============  =================
+Corner   Share sigma, I  Share sigma, Q  Four sigma, I / Q
+=======  ==============  ==============  =================
+tt       0.191           0.176           0.77 / 0.71
+ss_cold  0.202           0.185           0.81 / 0.74
+ss_hot   0.182           0.165           0.73 / 0.66
+ff_cold  0.209           0.195           0.83 / 0.78
+=======  ==============  ==============  =================
 
 The model adds the term that transient runs leave out. It takes the DAC
 step and the comparator's offset without mismatch from block benches at the
@@ -681,10 +697,25 @@ prints each channel's gain error, residual offset and words, and the trim
 search on the same case gives the words to compare. The table gives
 `make trim` at every corner, all seven leaves extracted.
 
-{{FUNCTION_TABLE}}
+=======  ======================  =======================  ======================  ======================  ==========================  ================
+Corner   Gain error, worst (dB)  Offset left, worst (mV)  Words at code 0, I / Q  Words at code 7, I / Q  Against the search (steps)  Calibration (us)
+=======  ======================  =======================  ======================  ======================  ==========================  ================
+tt       -0.133                  -0.99                    +7 / -4                 +23 / -14               0                           33.78
+ss_cold  -0.101                  -1.67                    +7 / -4                 +21 / -13               0                           33.78
+ss_hot   -0.363                  -1.26                    +7 / -4                 +21 / -13               0                           33.78
+ff_cold  +0.253                  +1.58                    +8 / -5                 +25 / -16               1                           33.78
+ff_hot   -0.136                  -1.22                    +8 / -5                 +26 / -16               0                           33.78
+=======  ======================  =======================  ======================  ======================  ==========================  ================
+
+Every row holds at every corner. The words agree with the trim search's in
+every case but one, I at code 7 at ff_cold, where they differ by one step,
+and the function rows of the pair at tt in section 8.3 come from the same
+bench in CI.
 
 The controller's planted fault samples each decision on the edge that
-raises strobe instead of the one that ends it. {{FAULT_TEXT}}
+raises strobe instead of the one that ends it. In the
+same run of `make trim` the function_iq_offset_tt row caught it, with 81.7
+mV of offset left at tt and three of the four values outside 10 mV.
 
 9.8 Logic
 ~~~~~~~~~

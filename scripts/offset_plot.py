@@ -19,7 +19,7 @@ CHANNELS    = ("i", "q")
 CORNERS     = ("tt", "ss_cold", "ss_hot", "ff_cold")
 SAMPLES     = 20
 PER_RUN     = len(CODES) * len(CHANNELS)
-FIGURE_SIZE = (8, 4.5)
+FIGURE_SIZE = (8, 4.8)
 DPI         = 100
 NOTE_SIZE   = 7.5
 SPREAD      = 0.7          # code units taken by a code's eight columns
@@ -73,8 +73,8 @@ def netlist_words(sources, layouts):
                         f"one of configured or schematic expected")
     if sources == {"schematic"} or not layouts:
         return "Leaves from their schematics"
-    return (f"Leaves as configured: {', '.join(layouts)} from their "
-            f"extracted layouts, any other from its schematic")
+    return (f"Leaves from their extracted layouts: {', '.join(layouts)}.\n"
+            f"Any other leaf from its schematic")
 
 
 def _runs(path):
@@ -189,7 +189,7 @@ def draw(samples, note, path):
 
     figure.text(0.01, 0.01, note, fontsize=NOTE_SIZE, color="0.3",
                 ha="left", va="bottom", linespacing=1.4)
-    figure.tight_layout(rect=(0, 0.11, 1, 1))
+    figure.tight_layout(rect=(0, 0.13, 1, 1))
 
     # Quantize to a palette, which keeps the file well under 100 kB
     buffer = io.BytesIO()

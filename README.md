@@ -170,7 +170,39 @@ the cause of the stretch miss.
 
 ### 2.3 Offset cancellation
 
-{{README_TRIM}}
+At power-up the controller, rtl/bodpga_dcoc.sv, calibrates the nine codes
+of both channels in 540 clocks, 33.75 us at 16 MHz. For each code it waits
+16 clocks, then decides the sign and six magnitude bits of each channel's
+trim word, most significant first, with a majority of three for the two
+lowest bits, and makes one rounding decision with a half unit. The trim
+DAC has a step of 0.75 uA and a range of 47 uA, which covers 4 sigma of the
+offset at ff_cold and 3 mV at the input from the stage ahead. The table
+gives the rows of the offset cancellation. The residual rows come from `make
+trim` (signoff/bodpga_trim.toml, outside CI) with every leaf extracted, and
+the block rows from the configurations of the DAC, the comparator and the
+controller.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| Residual output offset of the trim search, 20 samples, 4 corners | within 10 mV | -3.43 mV | ff_cold, Q, code 3 | met |
+| Sigma of the untrimmed current's share of the trim range | at most 0.25, 4 sigma inside | 0.209 | ff_cold, I | met |
+| Calibrated function of both channels, every corner | within 1.0 dB | -0.363 dB | ss_hot, code 7 | met |
+| Output offset after calibration, every corner | within 10 mV | -1.67 mV | ss_cold, I, code 7 | met |
+| Words against the trim search, every corner | at most 1 step | 1 step | ff_cold, I, code 7 | met |
+| Trim DAC step | 0.675 to 0.825 uA | 0.706 uA | ss_hot | met |
+| DNL at the major carry, sigma | at most 0.15 step | 0.095 step | tt, 20 samples | met |
+| Comparator offset, sigma, latch included | at most 1 mV | 0.616 mV | tt, 20 samples | met |
+| Comparator load on each output, sense open | at most 5 fF | 3.43 fF | ss_hot | met |
+| Controller bench failures, 29 calibrations | 0 | 0 | | met |
+| Unknown outputs from reset | 0 | 0 | | met |
+| Worst setup and hold slack, ss and ff | at least 0 | 0.184 ns | ff, hold | met |
+
+The model adds the term that the noiseless runs leave out. Its residual is
+a sum of half a step, 3 sigma of the comparator and of the DAC's carry at
+their rows' limits, and 3 sigma of the output noise at the decisions, an
+estimate from .noise. The sum reaches 9.04 mV at ss_cold against 10 mV. The controller's placed and
+routed block has 9654 um2 of standard cells and is not drawn beside the
+analog.
 
 ### 2.4 Drawn blocks
 
