@@ -31,7 +31,7 @@ COSIM      := build/dcoc_cosim.vvp
 # ------------------------------------------------------------------------------
 
 setup:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest matplotlib
 
 # ------------------------------------------------------------------------------
 # Main jobs
@@ -94,8 +94,7 @@ trim: setup layout cosim
 	signoff run signoff/bodpga_trim.toml
 
 # Residual offsets over the samples, from the last run of the trim
-offset-plot:
-	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+offset-plot: setup
 	$(PYTHON) scripts/offset_plot.py build/signoff/bodpga_trim doc/residual_samples.png
 
 # ------------------------------------------------------------------------------
@@ -113,8 +112,7 @@ sensitivity: setup
 	signoff sim sweeps/sensitivity.toml sensitivity --corner tt,ss_cold
 
 # Image rejection over the samples, from the last run of the pair
-irr-plot:
-	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+irr-plot: setup
 	$(PYTHON) scripts/irr_plot.py build/signoff/bodpga_iq doc/irr_samples.png
 
 # ------------------------------------------------------------------------------
@@ -122,7 +120,6 @@ irr-plot:
 # ------------------------------------------------------------------------------
 
 curves: setup layout
-	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	signoff run sweeps/curves.toml
 	$(PYTHON) scripts/curves.py build/signoff/curves doc/curves
 

@@ -558,8 +558,8 @@ def test_missing_values_are_refused(tmp_path):
 
 @pytest.mark.parametrize("sources, layouts, words", [
     ({"configured"}, ["bodpga_dac", "bodpga_input"],
-     "Leaves as configured: bodpga_dac, bodpga_input from their extracted "
-     "layouts, any other from its schematic"),
+     "Leaves from their extracted layouts: bodpga_dac, bodpga_input.\n"
+     "Any other leaf from its schematic"),
     ({"configured"}, [], "Leaves from their schematics"),
     ({"schematic"},  ["bodpga_dac"], "Leaves from their schematics")])
 def test_note_names_where_the_netlists_came_from(sources, layouts, words):
@@ -585,13 +585,12 @@ def test_failed_run_leaves_no_picture(tmp_path, capsys):
 
 
 def test_picture_of_the_case_run(tmp_path, capsys):
-    pytest.importorskip("matplotlib")
-    image   = pytest.importorskip("PIL.Image")
+    from PIL import Image as image
     picture = tmp_path / "residual_samples.png"
     assert offset_plot.main([RUN, str(picture)]) == 0
 
     with image.open(picture) as drawn:
-        assert drawn.size == (800, 450)
+        assert drawn.size == (800, 480)
     assert picture.stat().st_size < 100_000
 
     lines = capsys.readouterr().out.splitlines()

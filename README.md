@@ -277,8 +277,8 @@ and committed as doc/layout.png.
 
 ## 4 Use
 
-Two commands are all the set-up on a fresh machine. Each installs numpy and
-pytest where they are missing.
+Two commands are all the set-up on a fresh machine. Each installs numpy,
+pytest and matplotlib where they are missing.
 
     make sim     # ac bench at tt for the eight codes and code -1, with a gain table
     make test    # pytest, the layout, then signoff run on each configuration in signoff/
@@ -289,8 +289,7 @@ and the model at one corner. `make layout` builds the GDS, which every
 simulation of the core needs, and `make crossings` runs the short benches at
 the crossings of the ranges (sweeps/crossings.toml, outside CI). After a
 run of the core's configuration, `make tables` prints the datasheet's
-tables, and `make curves` draws its typical curves (outside CI, with
-matplotlib, which the target installs). After a run of the pair's
+tables, and `make curves` draws its typical curves (outside CI). After a run of the pair's
 configuration, `make irr-plot` draws its image rejection over the samples
 and prints the worst sample of each code. `make sensitivity` runs the pair's
 gain difference with mismatch in one group of devices at a time
@@ -305,7 +304,7 @@ test in Icarus, and `make flow` its stock OpenROAD flow.
 The tools needed are ngspice with its d_cosim code model, KLayout with its
 Python module ($PYTHON_EXE, by default /opt/eda/bin/python3), Magic, Icarus
 Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Python
-3 with numpy, GNU make, the SKY130 PDK under $PDK_ROOT and `signoff`, the
+3 with numpy and matplotlib, GNU make, the SKY130 PDK under $PDK_ROOT and `signoff`, the
 project's sign-off command. The
 last line of `signoff run` is its verdict, and only SIGNOFF PASS is a
 sign-off. SIGNOFF OPEN means that every failure is listed in signoff/pending.
