@@ -31,10 +31,10 @@ where RL is the load to vdd and RLd the switched shunt between the outputs.
 The degeneration bit selects one of two RS values for the 10 dB step, and
 the thermometer-coded load word adds shunts for the 2.5 dB steps. A
 five-transistor OTA holds the output common mode at vdd/2 through the
-output current sources. The block diagram shows the five blocks. The
-input stage, second stage, load matrix and common-mode loop form one
-channel, and the matched I/Q pair of section 8 puts two channels on one bias
-block.
+output current sources. The block diagram shows the five blocks of the
+signal path. The input stage, second stage, load matrix and common-mode
+loop form one channel with the trim DAC and comparator of section 9, and
+the matched I/Q pair of section 8 puts two channels on one bias block.
 
 .. code-block:: text
 
@@ -178,7 +178,7 @@ since the DAC's unit gates load vbn with about 9 pF.
 
 The curves below are drawn by `make curves` (scripts/curves.py) from one run
 of `signoff run sweeps/curves.toml`, which is not part of CI. That run
-simulates the same netlists as section 3, with all five leaves extracted,
+simulates the same netlists as section 3, with all seven leaves extracted,
 and holds its points to the specification's limits. Each plot
 names its run and says whether it shows transistors or the model.
 
