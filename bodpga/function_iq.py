@@ -5,6 +5,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -16,6 +17,7 @@ from bodpga.waveform import DataFileError, read_table
 
 DECK        = "benches/function_iq.sp"
 COSIM       = "build/dcoc_cosim.vvp"
+COSIM_COPY  = "dcoc_cosim.vvp"
 TIMEOUT_S   = 3600           # one run, far above the quarter hour it takes
 TONE_HZ     = 2e6
 STEP_DB     = 2.5
@@ -32,26 +34,31 @@ WINDOWS     = ((0, 39e-6, 41e-6),
                (7, 42e-6, 44e-6))
 
 FAILURE = re.compile(r"^\s*error\b|simulation\(s\) aborted|no such vector|"
-                     r"can't find|cosim.*fail", re.IGNORECASE)
+                     r"can't find|cosim.*fail|unable to open|"
+                     r"mismatched xspice/co-simulator", re.IGNORECASE)
 
 
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
 
+# ngspice lowercases the d_cosim model's sim_args, so the deck names a copy
+# in its own folder, whose name has no capitals, instead of a full path.
 def deck_text(header, netlist):
-    cosim = os.path.join(ROOT, COSIM)
-    if not os.path.isfile(cosim):
-        raise BenchError(f"{COSIM} is missing; make cosim builds it")
     text = assemble(DECK, header, netlist, 7)
     if "COSIM_VVP" not in text:
         raise BenchError(f"{DECK} names no COSIM_VVP for the controller")
-    return text.replace("COSIM_VVP", cosim)
+    return text.replace("COSIM_VVP", COSIM_COPY)
 
 
 def simulate(header, netlist, folder, name="function_iq"):
+    cosim = os.path.join(ROOT, COSIM)
+    if not os.path.isfile(cosim):
+        raise BenchError(f"{COSIM} is missing; make cosim builds it")
+
     run_folder = os.path.join(folder, name)
     os.makedirs(run_folder, exist_ok=True)
+    shutil.copyfile(cosim, os.path.join(run_folder, COSIM_COPY))
     with open(os.path.join(run_folder, "run.sp"), "w") as handle:
         handle.write(deck_text(header, netlist))
 
@@ -104,7 +111,13 @@ def calibration_time(table):
     time   = table.scale
     supply = table.real("supply")
     ready  = table.real("ready") > supply / 2
-    after  = (time > RESET_END) & ready
+
+    # Reset clears ready, so a ready still high there means no controller ran
+    level = float(np.interp(RESET_END, time, supply)) / 2
+    if float(np.interp(RESET_END, time, table.real("ready"))) > level:
+        raise BenchError(f"{table.path}: ready was high at the end of reset")
+
+    after = (time > RESET_END) & ready
     if not after.any():
         raise BenchError(f"{table.path}: ready never rose")
     return float(time[np.argmax(after)] - RESET_END)

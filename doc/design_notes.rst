@@ -482,3 +482,16 @@ each decision on the edge that raised strobe, and its words missed the
 trim search's by up to 14 steps. The clock is now a digital d_osc source
 that never passes an unknown state, and the calibration takes 33.8 us,
 540 clocks.
+
+5.9 Controller path lowercased
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first run of CI on a clean clone failed the three function rows of the
+pair at tt, with words at full scale and ready high from the start. The
+clone's folder had capitals in its name, and ngspice lowercases the
+d_cosim model's sim_args, so Icarus found no compiled controller. ngspice
+printed only a note and warnings of mismatched port counts, and the bench
+took them for a run. The bench now copies the compiled controller into its
+own run folder under a name without capitals and names it there, it treats
+both messages as failures, and it refuses a record in which ready is still
+high when reset ends.

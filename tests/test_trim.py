@@ -386,6 +386,27 @@ def test_ready_that_never_rises_fails():
         function_iq.transient_figures(never)
 
 
+def test_ready_high_at_the_end_of_reset_fails():
+    early = table("function_iq_ready_at_reset.dat")
+    with pytest.raises(BenchError, match="ready was high at the end of reset"):
+        function_iq.calibration_time(early)
+
+
+@pytest.mark.parametrize("line", [
+    "/run/build/dcoc_cosim.vvp: Unable to open input file.",
+    "Instance: adcoc   Message: Warning: mismatched XSPICE/co-simulator "
+    "input counts: 9/0."])
+def test_controller_that_did_not_load_is_a_failure(line):
+    assert function_iq.FAILURE.search(line)
+
+
+def test_deck_names_the_controller_without_capitals():
+    text = function_iq.deck_text("/Run/Header.spice", "/Run/Cells.spice")
+    model = [line for line in text.splitlines() if "d_cosim" in line]
+    assert model and all(function_iq.COSIM_COPY in line for line in model)
+    assert function_iq.COSIM_COPY == function_iq.COSIM_COPY.lower()
+
+
 def test_record_that_ends_before_code_7_fails():
     with pytest.raises(BenchError, match="does not span 42 to 44 us"):
         function_iq.transient_figures(table("function_iq_short.dat"))

@@ -516,6 +516,7 @@ def function_iq_text(ready_at=FIQ_READY, end=FIQ_END):
 def write_function_iq(folder):
     write(folder, "function_iq.dat", function_iq_text())
     write(folder, "function_iq_never_ready.dat", function_iq_text(None))
+    write(folder, "function_iq_ready_at_reset.dat", function_iq_text(0.0))
     write(folder, "function_iq_ready_in_tone.dat", function_iq_text(39.5e-6))
     write(folder, "function_iq_ready_late.dat", function_iq_text(41.5e-6))
     write(folder, "function_iq_short.dat", function_iq_text(end=43e-6))
