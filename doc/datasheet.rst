@@ -580,9 +580,9 @@ step. The rounding decision with the half unit leaves half a step.
 bodpga_dac has a sign and six binary magnitude bits of 0.75 uA, mirrored
 from vbn by units of W/L 2.85/5.5. Each unit has its own switch, so the
 groups are exact counts of units, and the sign steers the sum to d_p or
-d_n. The half unit is two units in series, half the current. The range covers
-4 sigma of the input offset at the largest Gm N, at ff_cold, and 3 mV at
-the input from the stage ahead. The table gives `signoff run
+d_n. The half unit is two units in series, half the current. The range
+covers 4 sigma of the input offset at the largest Gm N, at ff_cold, and 3
+mV at the input from the stage ahead. The table gives `signoff run
 signoff/bodpga_dac.toml` with the DAC extracted.
 
 =======  =========  ===============  ==============  =========  =========================  ========================
@@ -595,10 +595,10 @@ ff_cold  0.795      50.03            0.384           0.020      1.15            
 ff_hot   0.739      46.53            0.349           0.273      0.84                       3.98 / 67.5
 =======  =========  ===============  ==============  =========  =========================  ========================
 
-The step stays within 0.706 to 0.795 uA over the corners,
-against 0.675 to 0.825 uA. The DNL at the major carry, word 32 against 31,
-has a sigma of 0.095 step over 20 samples at tt, against 0.15. The
-units and the dummies load vbn with about 9 pF in each DAC.
+The step stays within 0.706 to 0.795 uA over the corners, against 0.675 to
+0.825 uA. The DNL at the major carry, word 32 against 31, has a sigma of
+0.095 step over 20 samples at tt, against 0.15. The units and the dummies
+load vbn with about 9 pF in each DAC.
 
 9.5 Comparator
 ~~~~~~~~~~~~~~
@@ -709,14 +709,14 @@ ff_hot   -0.136                  -1.22                    +8 / -5               
 =======  ======================  =======================  ======================  ======================  ==========================  ================
 
 Every row holds at every corner. The words agree with the trim search's in
-every case but one, I at code 7 at ff_cold, where they differ by one step,
-and the function rows of the pair at tt in section 8.3 come from the same
-bench in CI.
+every case but I at code 7 at ff_cold, where they differ by one step. The
+function rows of the pair at tt in section 8.3 come from the same bench in
+CI.
 
 The controller's planted fault samples each decision on the edge that
-raises strobe instead of the one that ends it. In the
-same run of `make trim` the function_iq_offset_tt row caught it, with 81.7
-mV of offset left at tt and three of the four values outside 10 mV.
+raises strobe instead of the one that ends it. In the same run of `make
+trim` the function_iq_offset_tt row caught it, with 81.7 mV of offset left
+at tt and three of the four values outside 10 mV.
 
 9.8 Logic
 ~~~~~~~~~
