@@ -5,11 +5,8 @@
 PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG     := signoff/bodpga.toml
-CONFIGS    := signoff/bodpga_input.toml signoff/bodpga_output.toml \
-              signoff/bodpga_matrix.toml signoff/bodpga_cmfb.toml \
-              signoff/bodpga_bias.toml signoff/bodpga_dac.toml \
-              signoff/bodpga_cmp.toml signoff/bodpga_dcoc.toml \
-              $(CONFIG) signoff/bodpga_iq.toml
+# Every configuration in signoff/ is signed off, the locked limits aside
+CONFIGS    := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 CROSSINGS  := sweeps/crossings.toml
 CORNER     ?= tt
 CODE       ?=
@@ -91,11 +88,11 @@ flow:
 # ------------------------------------------------------------------------------
 
 trim: setup layout cosim
-	signoff run signoff/bodpga_trim.toml
+	signoff run sweeps/trim.toml
 
 # Residual offsets over the samples, from the last run of the trim
 offset-plot: setup
-	$(PYTHON) scripts/offset_plot.py build/signoff/bodpga_trim doc/residual_samples.png
+	$(PYTHON) scripts/offset_plot.py build/signoff/trim doc/residual_samples.png
 
 # ------------------------------------------------------------------------------
 # Crossings of the ranges, outside CI

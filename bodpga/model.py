@@ -5,6 +5,8 @@
 import math
 from dataclasses import dataclass
 
+import numpy as np
+
 TONE_HZ    = 2e6
 STEP_DB    = 2.5
 CODES      = tuple(range(8))
@@ -172,7 +174,13 @@ def input_noise(p):
 # those rows' limits, three sigma each, as the residual budget does.
 COMPARATOR_SIGMA_V = 1e-3    # comparator offset row, sigma
 CARRY_SIGMA_STEPS  = 0.15    # DAC carry row, sigma in steps
-MAJORITY           = 3       # decisions of the lowest bits
+
+# A majority of three narrows a Gaussian decision's spread by about 1.5, not
+# by the square root of 3. Flicker noise is not averaged at all, because the
+# three votes lie 125 ns apart, so it is integrated from the slowest drift
+# that a packet still sees after calibration.
+MAJORITY_GAIN      = 1.5
+FLICKER_LOW_HZ     = 1e3
 
 
 @dataclass(frozen=True)
@@ -181,10 +189,12 @@ class Trim:
 
     unit        current of one DAC unit (A)
     comparator  offset of the comparator without mismatch (V)
+    flicker     K of the output's flicker density K/f, 20 dB code (V^2)
     """
 
     unit:       float
     comparator: float
+    flicker:    float = 0.0
 
     def __post_init__(self):
         _positive("unit", self.unit)
@@ -192,6 +202,7 @@ class Trim:
                 or not math.isfinite(self.comparator):
             raise ModelError(f"comparator = {self.comparator!r} must be a "
                              f"number")
+        _positive("flicker", self.flicker, zero=True)
 
 
 def trim_step(p, t, code):
@@ -209,21 +220,54 @@ def output_noise_rms(p, code=TOP_CODE):
     return density * math.sqrt(math.pi / 2 * bandwidth_hz(p, code))
 
 
+def flicker_coefficient(frequency, density, f_low, f_high=TONE_HZ):
+    """K of a flicker density K/f over a flat floor, from two points (V^2).
+
+    The output's spectrum is flat between its flicker corner and the output
+    pole, so the excess at f_low over f_high is the flicker share. A
+    spectrum falling less than its floor gives zero.
+    """
+    s_low  = float(np.interp(math.log10(f_low), np.log10(frequency),
+                             density)) ** 2
+    s_high = float(np.interp(math.log10(f_high), np.log10(frequency),
+                             density)) ** 2
+    if not (math.isfinite(s_low) and math.isfinite(s_high)):
+        raise ModelError("the noise spectrum is not finite")
+    return max(0.0, (s_low - s_high) / (1 / f_low - 1 / f_high))
+
+
+def decision_noise_rms(p, t):
+    """Output noise that a decision sees, split as white and flicker (V rms).
+
+    white    the 2 MHz densities less the flicker share, over the output
+             pole's noise bandwidth
+    flicker  K ln(f_-3dB / FLICKER_LOW_HZ)
+    """
+    density2 = sum(v ** 2 for v in p.noise.values())
+    white2   = max(0.0, density2 - t.flicker / TONE_HZ)
+    f_3db    = bandwidth_hz(p, TOP_CODE)
+    return {"white":   math.sqrt(white2 * math.pi / 2 * f_3db),
+            "flicker": math.sqrt(t.flicker * math.log(f_3db
+                                                      / FLICKER_LOW_HZ))}
+
+
 def trim_residual_terms(p, t, code):
     """Terms of the residual output offset after calibration (V).
 
     half_step   0.5 I_unit RL,eff, after the rounding decision
     comparator  |offset| + 3 sigma
     dac         3 sigma of the major carry, in steps, times the step
-    noise       3 v_rms / sqrt(3) at the 20 dB code, taking the majority
-                of three as an average; an estimate, since transient runs
-                are noiseless
+    noise       3 sigma of the decision noise at the 20 dB code, its white
+                part narrowed by the majority and its flicker part not; an
+                estimate, since transient runs are noiseless
     """
-    step = trim_step(p, t, code)
+    step  = trim_step(p, t, code)
+    noise = decision_noise_rms(p, t)
     return {"half_step":  0.5 * step,
             "comparator": abs(t.comparator) + 3 * COMPARATOR_SIGMA_V,
             "dac":        3 * CARRY_SIGMA_STEPS * step,
-            "noise":      3 * output_noise_rms(p) / math.sqrt(MAJORITY)}
+            "noise":      3 * math.hypot(noise["white"] / MAJORITY_GAIN,
+                                         noise["flicker"])}
 
 
 def trim_residual(p, t, code):

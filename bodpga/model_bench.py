@@ -159,7 +159,13 @@ def printed(folder, names):
 def trim(folders):
     unit, = printed(folders["dac"], ["step_ua"])
     offset, = printed(folders["cmp"], ["offset_mv"])
-    return model.Trim(unit=unit * 1e-6, comparator=offset * 1e-3)
+
+    noise = read_table(os.path.join(folders["noise"], "noise.dat"))
+    noise.require_scale("frequency")
+    flicker = model.flicker_coefficient(noise.scale, noise.real("onoise"),
+                                        f_low=noise.scale[0])
+    return model.Trim(unit=unit * 1e-6, comparator=offset * 1e-3,
+                      flicker=flicker)
 
 
 def trim_figures(p, t):
@@ -173,6 +179,8 @@ def trim_figures(p, t):
               model.trim_residual_terms(p, t, worst).items()]
     pairs += [("trim_residual_model_mv", model.trim_residual(p, t, worst) * 1e3),
               ("output_noise_rms_mv", model.output_noise_rms(p) * 1e3)]
+    pairs += [(f"decision_noise_{part}_mv", value * 1e3) for part, value in
+              model.decision_noise_rms(p, t).items()]
     return pairs
 
 

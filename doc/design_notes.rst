@@ -495,3 +495,48 @@ took them for a run. The bench now copies the compiled controller into its
 own run folder under a name without capitals and names it there, it treats
 both messages as failures, and it refuses a record in which ready is still
 high when reset ends.
+
+6 Whole pair in CI
+------------------
+
+Each entry names a failure or a wrong estimate met while the calibrating
+pair was brought into CI at every corner, its cause and the fix.
+
+6.1 Cores of a co-simulated run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan budgeted two cores for each co-simulated run, because Icarus's
+thread was seen at full load beside ngspice. On this machine the 16 MHz
+function run of the schematic pair at tt, with its trim search, took
+12.6 minutes of wall time and 12.3 minutes of processor time, and Icarus's
+thread slept while ngspice ran. The same deck with the controller built by
+ngspice's vlnggen for Verilator took 6.5 minutes of wall time and 11.9 of
+processor time, with a second thread near full load, and gave the same
+words, gain errors within 0.001 dB and residuals within 8 uV. Verilator
+halves the wall time of one run but not its processor time, so the benches
+keep Icarus, one core a run, and a machine of two cores pays the same for
+either.
+
+6.2 Majority of three taken as an average
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's noise term divided the output noise by the square root of 3
+for the majority of three on the lowest bits, as if the votes were
+averaged. A majority of three Gaussian decisions narrows their spread by
+about 1.5, and flicker noise is the same in votes 125 ns apart. The term
+now takes 3 sigma of the white part over 1.5 and of the flicker part whole.
+The flicker part is K ln(f_-3dB / 1 kHz), with K the excess of the core's
+output spectrum at 100 kHz over its 2 MHz density, and the white part is
+the 2 MHz density less that share over the output pole's noise bandwidth.
+
+6.3 Trim range from four samples
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim range was judged from the sigma of the trim search's samples. A
+sample sigma from the four or five samples that CI can afford fails a
+fifth of seed sets at the measured share and passes many where the 4-sigma
+word is past full scale. The offset bench now also prints the untrimmed
+offset of each sample in its own DAC units, from one operating point at a
+probe word of 16 and one with the stage ahead's 3 mV, and the range row
+takes the sigma of that share over 20 samples at tt, ss_cold, ss_hot and
+ff_cold. The trim search's few samples in CI judge the residual alone.

@@ -10,7 +10,7 @@ import os
 import re
 import sys
 
-CONFIG      = "signoff/bodpga_trim.toml"
+CONFIG      = "sweeps/trim.toml"
 ROW         = "dcoc"
 UNIT        = "mV"
 LIMIT_MV    = 10.0
@@ -211,7 +211,7 @@ def main(argv=None):
         description=f"Draw the pair's residual output offset from a signoff "
                     f"run of {CONFIG}.")
     parser.add_argument("run_folder", nargs="?",
-                        default="build/signoff/bodpga_trim",
+                        default="build/signoff/trim",
                         help="the run's folder, default %(default)s")
     parser.add_argument("picture", nargs="?",
                         default="doc/residual_samples.png",

@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 import make_cases as cases
@@ -228,9 +229,9 @@ def test_residual_terms_at_the_20_db_code():
     assert terms["comparator"] == pytest.approx(0.4e-3 + 3e-3, rel=1e-12)
     assert terms["dac"] == pytest.approx(3 * 0.15 * 3e-3, rel=1e-12)
     assert terms["noise"] == pytest.approx(
-        3 * model.output_noise_rms(p) / math.sqrt(3), rel=1e-12)
+        3 * model.output_noise_rms(p) / 1.5, rel=1e-12)
     assert model.trim_residual(p, t, 7) == pytest.approx(
-        1.5e-3 + 3.4e-3 + 1.35e-3 + math.sqrt(3) * 0.27951e-3, abs=1e-8)
+        1.5e-3 + 3.4e-3 + 1.35e-3 + 2 * 0.27951e-3, abs=1e-8)
 
 
 @pytest.mark.parametrize("code", [7, 4, 3, 0, -1])
@@ -355,3 +356,55 @@ def test_bench_without_signoff_fails(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "SIGNOFF_HEADER is not set" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Decision noise
+# ------------------------------------------------------------------------------
+
+FLOOR = 50e-9                # V/rtHz, as trimmed()'s two blocks
+
+
+def spectrum(flicker):
+    frequency = np.logspace(5, 8, 61)
+    return frequency, np.sqrt(FLOOR ** 2 + flicker / frequency)
+
+
+@pytest.mark.parametrize("flicker", [0.0, 1e-12, 4e-11])
+def test_flicker_coefficient_of_a_known_spectrum(flicker):
+    frequency, density = spectrum(flicker)
+    found = model.flicker_coefficient(frequency, density, f_low=1e5)
+    assert found == pytest.approx(flicker, rel=1e-4, abs=1e-18)
+
+
+def test_a_spectrum_below_its_floor_has_no_flicker():
+    frequency = np.logspace(5, 8, 61)
+    density   = FLOOR * np.sqrt(frequency / 1e5)
+    assert model.flicker_coefficient(frequency, density, f_low=1e5) == 0.0
+
+
+def test_flicker_is_not_narrowed_by_the_majority():
+    # Flicker equal to the whole 2 MHz density leaves no white part
+    p = trimmed()
+    t = model.Trim(UNIT, COMPARATOR, flicker=FLOOR ** 2 * model.TONE_HZ)
+    noise = model.decision_noise_rms(p, t)
+    f_3db = model.bandwidth_hz(p, 7)
+    assert noise["white"] == pytest.approx(0.0, abs=1e-9)
+    assert noise["flicker"] == pytest.approx(
+        FLOOR * math.sqrt(model.TONE_HZ * math.log(f_3db / 1e3)), rel=1e-9)
+    assert model.trim_residual_terms(p, t, 7)["noise"] == pytest.approx(
+        3 * noise["flicker"], rel=1e-12)
+
+
+def test_white_noise_is_narrowed_by_one_and_a_half():
+    p, t = trimmed(), model.Trim(UNIT, COMPARATOR)
+    assert model.decision_noise_rms(p, t)["white"] == pytest.approx(
+        model.output_noise_rms(p), rel=1e-12)
+    assert model.trim_residual_terms(p, t, 7)["noise"] == pytest.approx(
+        2 * model.output_noise_rms(p), rel=1e-12)
+
+
+@pytest.mark.parametrize("flicker", [-1e-12, math.nan, math.inf, "1p"])
+def test_impossible_flicker_fails(flicker):
+    with pytest.raises(model.ModelError):
+        model.Trim(UNIT, COMPARATOR, flicker=flicker)

@@ -138,7 +138,7 @@ FIQ_WORDS      = {(0, "i"): 7,      (0, "q"): -5,
 FIQ_STEP_S     = 25e-9       # mean time step in the records
 FIQ_DIGITS     = 5
 
-# Trim run of signoff/bodpga_trim.toml for the offset plot
+# Trim run of sweeps/trim.toml for the offset plot
 TRIM_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 TRIM_SAMPLES = 20
 TRIM_LAYOUTS = ("bodpga_input", "bodpga_output", "bodpga_dac")
