@@ -47,7 +47,7 @@ let level = @vsup[dc]
 alter vsgn dc = $&level
 alter vmag4 dc = $&level
 op
-let unit_v = abs(v(outp) - v(outn) - $output_offset_v) / probe_word
+let unit_v = (v(outp) - v(outn) - $output_offset_v) / probe_word
 set unit_v = $&unit_v
 alter vsgn dc = 0
 alter vmag4 dc = 0
@@ -55,13 +55,14 @@ alter vmag4 dc = 0
 * The stage ahead's offset, in units
 alter vsig dc = $&stage_ahead
 op
-let stage_units = abs(v(outp) - v(outn) - $output_offset_v) / $unit_v
+let stage_units = abs((v(outp) - v(outn) - $output_offset_v) / $unit_v)
 alter vsig dc = 0
 
-* Untrimmed offset as a share of the full scale left after the stage ahead
-let offset_units = abs($output_offset_v) / $unit_v
+* Untrimmed offset as a share of the full scale left after the stage ahead.
+* It keeps its sign, so that the sigma over samples is the offset's own.
+let offset_units = $output_offset_v / $unit_v
 let range_share  = offset_units / (full_scale - stage_units)
-let unit_mv      = 1e3 * $unit_v
+let unit_mv      = 1e3 * abs($unit_v)
 print unit_mv stage_units offset_units range_share
 .endc
 
