@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// dcoc_reset.sv : no unknown output from reset through calibration
+// dcoc_reset.sv : no unknown output from reset through both searches
 // -----------------------------------------------------------------------------
 
 `timescale 1ns/1ps
@@ -10,11 +10,13 @@ module dcoc_reset;
     // Settings
     // -------------------------------------------------------------------------
 
-    localparam real PERIOD_NS      = 62.5;       // 16 MHz
+    localparam real PERIOD_NS      = 31.25;      // 32 MHz
     localparam int  RUN_CLOCKS     = 700;        // a calibration and gain steps
+    localparam int  RECAL_CLOCKS   = 100;        // a recalibration and gain steps
     localparam int  RESET_CLOCKS   = 3;
     localparam real SETTLE_NS      = PERIOD_NS / 8.0;   // before the next edge
     localparam int  ABORT_CLOCK    = 250;        // second reset, mid-search
+    localparam int  SEARCHES       = 4;          // two of each kind
     localparam int  SEED           = 7919;
     localparam int  PRINTED_ERRORS = 20;
 
@@ -25,6 +27,7 @@ module dcoc_reset;
     logic       clk   = 1'b0;
     logic       rst_n = 1'b1;
     logic       cal   = 1'b1;
+    logic       recal = 1'b0;
     logic [3:0] gain  = 4'd0;
     logic       cmp_i = 1'b0;
     logic       cmp_q = 1'b0;
@@ -43,6 +46,7 @@ module dcoc_reset;
         .clk    (clk),
         .rst_n  (rst_n),
         .cal    (cal),
+        .recal  (recal),
         .gain   (gain),
         .cmp_i  (cmp_i),
         .cmp_q  (cmp_q),
@@ -126,10 +130,21 @@ module dcoc_reset;
 
     // The first reset comes before any clock edge, so no register starts known.
     initial begin
+        cal = 1'b0;
         pulse_reset();
-        run(RUN_CLOCKS);
+        run(RECAL_CLOCKS);
 
-        // A second cal edge, then reset in mid-search
+        // A recalibration with the table as reset left it, then a calibration
+        recal = 1'b1;
+        run(RECAL_CLOCKS);
+        cal = 1'b1;
+        run(RUN_CLOCKS);
+        recal = 1'b0;
+        run(2);
+        recal = 1'b1;
+        run(RECAL_CLOCKS);
+
+        // A second cal edge, then reset in mid-search with cal held high
         cal = 1'b0;
         run(2);
         cal = 1'b1;
@@ -137,8 +152,8 @@ module dcoc_reset;
         pulse_reset();
         run(RUN_CLOCKS);
 
-        if (readies < 2)
-            $fatal(1, "only %0d calibrations finished, so the run missed a whole one", readies);
+        if (readies < SEARCHES)
+            $fatal(1, "only %0d searches finished, not %0d", readies, SEARCHES);
         $display("checks = %0d", checks);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
