@@ -15,7 +15,8 @@ FINISH  = re.compile(r"\$finish called at")
 
 # Bench file and the figures that it must print
 BENCHES = {
-    "logic": ("benches/logic/dcoc_bench.sv", ["failures", "calibration_clocks"]),
+    "logic": ("benches/logic/dcoc_bench.sv", ["failures", "calibration_clocks",
+                                          "recalibration_clocks"]),
     "reset": ("benches/logic/dcoc_reset.sv", ["unknown_outputs"]),
 }
 
