@@ -856,7 +856,7 @@ module dcoc_bench;
             end
         end
 
-        // Reset in mid-search, with both requests low
+        // Reset in mid-search, released with cal low
         drive_cal(1'b0);
         drive_recal(1'b0);
         drive_cal(1'b1);
@@ -877,6 +877,12 @@ module dcoc_bench;
         step_gains();
         calibrate(1'b1);
         step_gains();
+
+        // A search that never started fails, as one that went wrong does
+        if (calibrations != EDGE_CALIBRATIONS + RANDOM_CALIBRATIONS + 1
+            || recalibrations != RANDOM_CALIBRATIONS * RECALIBRATIONS + 2)
+            fail($sformatf("%0d calibrations and %0d recalibrations finished",
+                           calibrations, recalibrations));
 
         $display("calibrations = %0d", calibrations);
         $display("recalibrations = %0d", recalibrations);
