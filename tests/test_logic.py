@@ -27,7 +27,7 @@ def output(name):
 # ------------------------------------------------------------------------------
 
 def test_figures_are_read_and_other_lines_passed_on(capsys):
-    figures = run_bench.parse(output("good.txt"), REQUIRED)
+    figures = run_bench.parse(output("good.log"), REQUIRED)
     assert figures["failures"] == 1
     assert figures["calibration_clocks"] == 543
     assert figures["recalibration_clocks"] == 63
@@ -38,10 +38,10 @@ def test_figures_are_read_and_other_lines_passed_on(capsys):
 
 
 @pytest.mark.parametrize("name, message", [
-    ("bare_field.txt", "not read as a figure"),
-    ("twice.txt",      "printed twice"),
-    ("missing.txt",    "recalibration_clocks"),
-    ("text_value.txt", "not a number")])
+    ("bare_field.log", "not read as a figure"),
+    ("twice.log",      "printed twice"),
+    ("missing.log",    "recalibration_clocks"),
+    ("text_value.log", "not a number")])
 def test_bad_output_is_refused(name, message):
     with pytest.raises(run_bench.BenchError, match=message):
         run_bench.parse(output(name), REQUIRED)
