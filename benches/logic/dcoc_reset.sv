@@ -26,7 +26,7 @@ module dcoc_reset;
 
     logic       clk   = 1'b0;
     logic       rst_n = 1'b1;
-    logic       cal   = 1'b1;
+    logic       cal   = 1'b0;
     logic       recal = 1'b0;
     logic [3:0] gain  = 4'd0;
     logic       cmp_i = 1'b0;
@@ -130,7 +130,6 @@ module dcoc_reset;
 
     // The first reset comes before any clock edge, so no register starts known.
     initial begin
-        cal = 1'b0;
         pulse_reset();
         run(RECAL_CLOCKS);
 
