@@ -529,9 +529,10 @@ inverter. The table lists its pins.
 ======  =========  =====  ===================================================
 Pin     Direction  Width  Function
 ======  =========  =====  ===================================================
-clk     input      1      clock, 16 MHz
-rst_n   input      1      asynchronous reset, active low
-cal     input      1      a rising edge starts a calibration
+clk     input      1      clock, 32 MHz
+rst_n   input      1      reset, asserted at once, released on the second edge
+cal     input      1      a rising edge starts the calibration of every code
+recal   input      1      a rising edge recalibrates the code on gain
 gain    input      4      gain code, 0 to 7, and 8 for 0 dB
 cmp_i   input      1      I comparator decision, outp_i above outn_i
 cmp_q   input      1      Q comparator decision, outp_q above outn_q
@@ -542,21 +543,33 @@ dac_q   output     7      Q trim word, sign then magnitude
 half    output     1      half unit of both DACs, rounding decision
 sense   output     1      closes the comparator gates
 strobe  output     1      comparator clock
-ready   output     1      high once every code is calibrated
+ready   output     1      high when no calibration runs
 ======  =========  =====  ===================================================
 
-The decode of gain into degen and load is that of section 3. Codes 9 to 15
-take the 0 dB row. Before ready rises the word of every code is zero.
+The decode of gain into degen and load is that of section 3, and codes 9
+to 15 take the 0 dB row. rst_n clears every flip-flop at once and is
+released through two flip-flops. cal, recal and each bit of gain pass two
+flip-flops. Bits of gain that change together may resolve on different
+edges, so a gain value is taken only when two successive synchronised
+samples agree. That one registered gain sets degen, load and the row of
+the word table, so a gain change applies one whole code and its word on
+the same edge, 5 clocks (156 ns) after the pins change. cal reaches the
+search 3 clocks after its edge, and recal likewise.
+
+Reset clears the word table, so every word is zero until its code has been
+calibrated. A request is taken only while no calibration runs. One that
+rises during a calibration is dropped, and its pin must fall and rise again
+after ready. When cal and recal rise on the same edge, cal wins.
 
 9.3 Calibration sequence
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-On the rising edge of cal the controller raises sense, sets code 0 and
-starts the search. Both channels are searched at once with the same timing,
-each decision taken on the clock edge that ends a one-clock strobe. A
-sample agrees when the output has not crossed zero, so a trial bit is kept
-when the comparator still reads the sign of the untrimmed offset. The table
-lists the steps of one code.
+On a calibration the controller lowers ready, raises sense, applies the
+code and starts the search. Both channels are searched at once with the
+same timing, each decision taken on the clock edge that ends a one-clock
+strobe. A sample agrees when the output has not crossed zero, so a trial
+bit is kept when the comparator still reads the sign of the untrimmed
+offset. The table lists the steps of one code.
 
 ===============================  ======  =================================
 Step                             Clocks  Decision
@@ -569,10 +582,15 @@ rounding, half unit added        5       one step up if still agreeing
 one code in all                  60
 ===============================  ======  =================================
 
-The nine codes take 540 clocks, 33.75 us at 16 MHz. After code 8 sense
-falls, ready rises and the word of the code on gain is applied. A plain
-search ends on the last word that does not overshoot and leaves up to one
-step. The rounding decision with the half unit leaves half a step.
+The sequence is counted in clocks. At 32 MHz the 4 clocks before a strobe
+are 125 ns and the 16 after a code change 0.5 us. The calibration on cal
+takes the nine codes, 543 clocks from the pin's edge to ready, 16.97 us.
+The recalibration on recal takes only the code on gain, 63 clocks, 1.97
+us, and rewrites its word. A 16 MHz reference doubles both times. When a
+calibration ends sense falls, ready rises and the word of the code on gain
+is applied. A plain search ends on the last word that does not overshoot
+and leaves up to one step. The rounding decision with the half unit leaves
+half a step.
 
 9.4 Trim DAC
 ~~~~~~~~~~~~
