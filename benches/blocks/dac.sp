@@ -130,14 +130,15 @@ op
 let sink = -i(vdn)
 set sink_63_n = $&sink
 
-* step_ua is word 1 less word 0. The carry is judged in steps of the mean
-* unit, full scale over 63.
+* step_ua is word 1 less word 0, and the half unit is judged against it.
+* The carry is judged in steps of the mean unit, full scale over 63.
 let step_ua        = 1e6 * ($sink_1 - $leak_p1)
 let fullscale_ua   = 1e6 * ($sink_63 - $leak_p1)
 let half_ua        = 1e6 * ($sink_half - $leak_p1)
+let half_step      = half_ua / step_ua
 let carry_dnl_lsb  = 63 * ($sink_32 - $sink_31) / ($sink_63 - $leak_p1) - 1
 let sign_error_pct = 100 * ($sink_63_n - $sink_63) / $sink_63
-print step_ua fullscale_ua half_ua carry_dnl_lsb sign_error_pct
+print step_ua fullscale_ua half_ua half_step carry_dnl_lsb sign_error_pct
 .endc
 
 .end
