@@ -34,26 +34,27 @@ def title(text):
 def driver(pin):
     """A NAND latch with a weak pull-down stack on each output."""
     bar, off, on = f"{pin}_bar", f"{pin}_off", f"{pin}_on"
+    fm, nm = f"{pin}_fm", f"{pin}_nm"
     return [
-        mos(f"XI{pin}_n", bar, pin, "vss", "vss", NFET, 0.42, 0.15,
+        mos(f"XI{pin}_n", bar, pin, "vss", "vss", NFET, 0.42, 0.5,
             "static gate drive only"),
-        mos(f"XI{pin}_p", bar, pin, "vdd", "vdd", PFET, 1, 0.15,
+        mos(f"XI{pin}_p", bar, pin, "vdd", "vdd", PFET, 2, 0.5,
             "static gate drive only"),
-        mos(f"XF{pin}_na", off, pin, f"{pin}_fm", "vss", NFET, 0.42, 0.5,
+        mos(f"XF{pin}_na", off, pin, fm, "vss", NFET, 0.42, 0.5,
             "weak stack, slow fall"),
-        mos(f"XF{pin}_nb", f"{pin}_fm", on, "vss", "vss", NFET, 0.42, 0.5,
+        mos(f"XF{pin}_nb", fm, on, "vss", "vss", NFET, 0.42, 0.5,
             "falls only once on is high"),
-        mos(f"XF{pin}_pa", off, pin, "vdd", "vdd", PFET, 1, 0.15,
+        mos(f"XF{pin}_pa", off, pin, "vdd", "vdd", PFET, 2, 0.5,
             "fast rise"),
-        mos(f"XF{pin}_pb", off, on, "vdd", "vdd", PFET, 1, 0.15,
+        mos(f"XF{pin}_pb", off, on, "vdd", "vdd", PFET, 2, 0.5,
             "fast rise"),
-        mos(f"XN{pin}_na", on, bar, f"{pin}_nm", "vss", NFET, 0.42, 0.5,
+        mos(f"XN{pin}_na", nm, bar, "vss", "vss", NFET, 0.42, 0.5,
             "weak stack, slow fall"),
-        mos(f"XN{pin}_nb", f"{pin}_nm", off, "vss", "vss", NFET, 0.42, 0.5,
+        mos(f"XN{pin}_nb", on, off, nm, "vss", NFET, 0.42, 0.5,
             "falls only once off is high"),
-        mos(f"XN{pin}_pa", on, bar, "vdd", "vdd", PFET, 1, 0.15,
+        mos(f"XN{pin}_pa", on, bar, "vdd", "vdd", PFET, 2, 0.5,
             "fast rise"),
-        mos(f"XN{pin}_pb", on, off, "vdd", "vdd", PFET, 1, 0.15,
+        mos(f"XN{pin}_pb", on, off, "vdd", "vdd", PFET, 2, 0.5,
             "fast rise"),
     ]
 

@@ -13,93 +13,93 @@
 * its weak stack, so a switch opens only after its partner has
 * closed, and a unit's drain never floats into triode.
 
-XIsgn_n   sgn_bar   sgn       vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ static gate drive only
-XIsgn_p   sgn_bar   sgn       vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ static gate drive only
+XIsgn_n   sgn_bar   sgn       vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ static gate drive only
+XIsgn_p   sgn_bar   sgn       vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ static gate drive only
 XFsgn_na  sgn_off   sgn       sgn_fm  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
 XFsgn_nb  sgn_fm    sgn_on    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once on is high
-XFsgn_pa  sgn_off   sgn       vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
-XFsgn_pb  sgn_off   sgn_on    vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
-XNsgn_na  sgn_on    sgn_bar   sgn_nm  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
-XNsgn_nb  sgn_nm    sgn_off   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once off is high
-XNsgn_pa  sgn_on    sgn_bar   vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
-XNsgn_pb  sgn_on    sgn_off   vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
+XFsgn_pa  sgn_off   sgn       vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
+XFsgn_pb  sgn_off   sgn_on    vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
+XNsgn_na  sgn_nm    sgn_bar   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
+XNsgn_nb  sgn_on    sgn_off   sgn_nm  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once off is high
+XNsgn_pa  sgn_on    sgn_bar   vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
+XNsgn_pb  sgn_on    sgn_off   vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
 
-XIhalf_n  half_bar  half      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ static gate drive only
-XIhalf_p  half_bar  half      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ static gate drive only
+XIhalf_n  half_bar  half      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ static gate drive only
+XIhalf_p  half_bar  half      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ static gate drive only
 XFhalf_na half_off  half      half_fm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
 XFhalf_nb half_fm   half_on   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once on is high
-XFhalf_pa half_off  half      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
-XFhalf_pb half_off  half_on   vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
-XNhalf_na half_on   half_bar  half_nm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
-XNhalf_nb half_nm   half_off  vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once off is high
-XNhalf_pa half_on   half_bar  vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
-XNhalf_pb half_on   half_off  vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
+XFhalf_pa half_off  half      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
+XFhalf_pb half_off  half_on   vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
+XNhalf_na half_nm   half_bar  vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
+XNhalf_nb half_on   half_off  half_nm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once off is high
+XNhalf_pa half_on   half_bar  vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
+XNhalf_pb half_on   half_off  vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
 
-XImag0_n  mag0_bar  mag0      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ static gate drive only
-XImag0_p  mag0_bar  mag0      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ static gate drive only
+XImag0_n  mag0_bar  mag0      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ static gate drive only
+XImag0_p  mag0_bar  mag0      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ static gate drive only
 XFmag0_na mag0_off  mag0      mag0_fm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
 XFmag0_nb mag0_fm   mag0_on   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once on is high
-XFmag0_pa mag0_off  mag0      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
-XFmag0_pb mag0_off  mag0_on   vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
-XNmag0_na mag0_on   mag0_bar  mag0_nm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
-XNmag0_nb mag0_nm   mag0_off  vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once off is high
-XNmag0_pa mag0_on   mag0_bar  vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
-XNmag0_pb mag0_on   mag0_off  vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
+XFmag0_pa mag0_off  mag0      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
+XFmag0_pb mag0_off  mag0_on   vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
+XNmag0_na mag0_nm   mag0_bar  vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
+XNmag0_nb mag0_on   mag0_off  mag0_nm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once off is high
+XNmag0_pa mag0_on   mag0_bar  vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
+XNmag0_pb mag0_on   mag0_off  vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
 
-XImag1_n  mag1_bar  mag1      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ static gate drive only
-XImag1_p  mag1_bar  mag1      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ static gate drive only
+XImag1_n  mag1_bar  mag1      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ static gate drive only
+XImag1_p  mag1_bar  mag1      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ static gate drive only
 XFmag1_na mag1_off  mag1      mag1_fm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
 XFmag1_nb mag1_fm   mag1_on   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once on is high
-XFmag1_pa mag1_off  mag1      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
-XFmag1_pb mag1_off  mag1_on   vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
-XNmag1_na mag1_on   mag1_bar  mag1_nm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
-XNmag1_nb mag1_nm   mag1_off  vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once off is high
-XNmag1_pa mag1_on   mag1_bar  vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
-XNmag1_pb mag1_on   mag1_off  vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
+XFmag1_pa mag1_off  mag1      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
+XFmag1_pb mag1_off  mag1_on   vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
+XNmag1_na mag1_nm   mag1_bar  vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
+XNmag1_nb mag1_on   mag1_off  mag1_nm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once off is high
+XNmag1_pa mag1_on   mag1_bar  vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
+XNmag1_pb mag1_on   mag1_off  vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
 
-XImag2_n  mag2_bar  mag2      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ static gate drive only
-XImag2_p  mag2_bar  mag2      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ static gate drive only
+XImag2_n  mag2_bar  mag2      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ static gate drive only
+XImag2_p  mag2_bar  mag2      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ static gate drive only
 XFmag2_na mag2_off  mag2      mag2_fm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
 XFmag2_nb mag2_fm   mag2_on   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once on is high
-XFmag2_pa mag2_off  mag2      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
-XFmag2_pb mag2_off  mag2_on   vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
-XNmag2_na mag2_on   mag2_bar  mag2_nm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
-XNmag2_nb mag2_nm   mag2_off  vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once off is high
-XNmag2_pa mag2_on   mag2_bar  vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
-XNmag2_pb mag2_on   mag2_off  vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
+XFmag2_pa mag2_off  mag2      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
+XFmag2_pb mag2_off  mag2_on   vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
+XNmag2_na mag2_nm   mag2_bar  vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
+XNmag2_nb mag2_on   mag2_off  mag2_nm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once off is high
+XNmag2_pa mag2_on   mag2_bar  vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
+XNmag2_pb mag2_on   mag2_off  vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
 
-XImag3_n  mag3_bar  mag3      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ static gate drive only
-XImag3_p  mag3_bar  mag3      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ static gate drive only
+XImag3_n  mag3_bar  mag3      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ static gate drive only
+XImag3_p  mag3_bar  mag3      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ static gate drive only
 XFmag3_na mag3_off  mag3      mag3_fm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
 XFmag3_nb mag3_fm   mag3_on   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once on is high
-XFmag3_pa mag3_off  mag3      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
-XFmag3_pb mag3_off  mag3_on   vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
-XNmag3_na mag3_on   mag3_bar  mag3_nm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
-XNmag3_nb mag3_nm   mag3_off  vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once off is high
-XNmag3_pa mag3_on   mag3_bar  vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
-XNmag3_pb mag3_on   mag3_off  vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
+XFmag3_pa mag3_off  mag3      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
+XFmag3_pb mag3_off  mag3_on   vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
+XNmag3_na mag3_nm   mag3_bar  vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
+XNmag3_nb mag3_on   mag3_off  mag3_nm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once off is high
+XNmag3_pa mag3_on   mag3_bar  vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
+XNmag3_pb mag3_on   mag3_off  vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
 
-XImag4_n  mag4_bar  mag4      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ static gate drive only
-XImag4_p  mag4_bar  mag4      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ static gate drive only
+XImag4_n  mag4_bar  mag4      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ static gate drive only
+XImag4_p  mag4_bar  mag4      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ static gate drive only
 XFmag4_na mag4_off  mag4      mag4_fm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
 XFmag4_nb mag4_fm   mag4_on   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once on is high
-XFmag4_pa mag4_off  mag4      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
-XFmag4_pb mag4_off  mag4_on   vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
-XNmag4_na mag4_on   mag4_bar  mag4_nm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
-XNmag4_nb mag4_nm   mag4_off  vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once off is high
-XNmag4_pa mag4_on   mag4_bar  vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
-XNmag4_pb mag4_on   mag4_off  vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
+XFmag4_pa mag4_off  mag4      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
+XFmag4_pb mag4_off  mag4_on   vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
+XNmag4_na mag4_nm   mag4_bar  vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
+XNmag4_nb mag4_on   mag4_off  mag4_nm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once off is high
+XNmag4_pa mag4_on   mag4_bar  vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
+XNmag4_pb mag4_on   mag4_off  vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
 
-XImag5_n  mag5_bar  mag5      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ static gate drive only
-XImag5_p  mag5_bar  mag5      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ static gate drive only
+XImag5_n  mag5_bar  mag5      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ static gate drive only
+XImag5_p  mag5_bar  mag5      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ static gate drive only
 XFmag5_na mag5_off  mag5      mag5_fm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
 XFmag5_nb mag5_fm   mag5_on   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once on is high
-XFmag5_pa mag5_off  mag5      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
-XFmag5_pb mag5_off  mag5_on   vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
-XNmag5_na mag5_on   mag5_bar  mag5_nm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
-XNmag5_nb mag5_nm   mag5_off  vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once off is high
-XNmag5_pa mag5_on   mag5_bar  vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
-XNmag5_pb mag5_on   mag5_off  vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58  $ fast rise
+XFmag5_pa mag5_off  mag5      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
+XFmag5_pb mag5_off  mag5_on   vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
+XNmag5_na mag5_nm   mag5_bar  vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
+XNmag5_nb mag5_on   mag5_off  mag5_nm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once off is high
+XNmag5_pa mag5_on   mag5_bar  vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
+XNmag5_pb mag5_on   mag5_off  vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
 
 * ----------------------------------------------------------------------------
 * Sign steering
