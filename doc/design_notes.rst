@@ -439,7 +439,11 @@ The drawn DAC has 19 dummy units at the row ends with their gates on vbn.
 signoff's lvs drops a dummy only when its gate, drain and source share one
 net, so the schematic declares them. They raise the DAC's load on vbn to
 about 9 pF a channel. The bias filter's corner falls below 2 MHz, which
-only slows vbn at power-up.
+slows vbn at power-up and also during a search: in the first cut a unit
+switched off at its drain fell into triode, and turning units on drew gate
+charge from vbn, so a trial moved every unit's current for several time
+constants of vbn. The second cut keeps every unit saturated (5.10), and the
+carry bench of the pair reads the error at the strobe.
 
 5.5 Inner probe lost in the extracted DAC
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -495,3 +499,27 @@ took them for a run. The bench now copies the compiled controller into its
 own run folder under a name without capitals and names it there, it treats
 both messages as failures, and it refuses a record in which ready is still
 high when reset ends.
+
+5.10 Switch pairs that broke before they made
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The second cut steers each unit to sum or to dump. Its first drivers were
+two inverters a pin, a strong pull-up and a weak pull-down each, the second
+inverter making the on gate from the off gate. The pMOS of the second
+inverter turned on only once the off gate had fallen near 0.8 V, where the
+dump switch was already off, so at the carry the mag5 units' drains fell
+from 0.33 to 0.23 V and vbn dipped by 2.7 mV in a scratch run of the DAC at
+tt. Each pin now drives a NAND latch whose outputs fall only once the other
+output is high, through a weak stack, and the drains stay above 0.27 V.
+
+5.11 Dump holder biased from vbn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The DAC keeps its ports, because other benches instantiate it, so the
+holder's bias had to come from vbn, d_p or d_n, and the leak row allows no
+current at d_p or d_n. An lvt follower with its gate on vbn held dump at
+0.08 to 0.12 V over the corners, since vbn is a single VGS, and pMOS
+followers of the regular kind lifted the level by about 1.07 V and dump to
+0.6 V. lvt pMOS followers of 1/1 on d_p and d_n, fed 1.5 uA from a copy of
+two units, set the holder's gate, and dump sits within -0.06 to +0.10 V of
+d over the corners at half of the dump current.
