@@ -146,8 +146,8 @@ def draw_dac(layout):
     """Three bands of two rows between p-tap rows. Each row is a line of
     sink pairs with its gate strap towards the p-tap and a switch pair
     per unit towards the band's centre, where the sum bus runs in met1
-    and each row's dump bus in met2. The gate nets run in met2 tracks over
-    the sinks and reach the drivers below in met3 risers. The sign
+    and each row's dump bus in met2. The gate nets run in met2 tracks past
+    the sinks' gates and reach the drivers below in met3 risers. The sign
     switches, the sign's driver and the dump holder stand at the right."""
     drawing = Drawing(layout, "bodpga_dac")
     box     = drawing.box
@@ -157,7 +157,7 @@ def draw_dac(layout):
     switch_w, switch_l = 0.42, 0.5
     pair     = mos_width(sink_l, 2)
     pitch    = pair + 0.4
-    band     = 13.4                  # p-tap row to p-tap row
+    band     = 18.6                  # p-tap row to p-tap row
     edge     = 6 * pitch + pair      # right end of the array
     strips   = (STRIP / 2, pair / 2, pair - STRIP / 2)
 
@@ -165,20 +165,23 @@ def draw_dac(layout):
     strap_v  = 0.535                 # gate strap met1 centre
     sink_v   = 0.9
     vss_v    = 1.1
-    track_v  = [1.6 + 0.42 * k for k in range(10)]
+    track_v  = [4.2 + 0.42 * k for k in range(10)]
     u_v      = 3.5                   # sink drain met1 taken up from here
-    switch_v = 5.6
+    switch_v = 8.2
     link_v   = switch_v + 0.21       # drains of a switch pair, in met2
-    dump_v   = 6.25
+    dump_v   = 8.85
     bus_v    = band / 2
 
     def via_stack(x, y):
         via1(drawing, x, y, "x")
         via2(drawing, x, y)
 
-    def row_nets(row):
-        return [f"{net}_{side}" for net in gate_nets(row)
-                for side in ("off", "on")]
+    # Alternate rows take the on and off tracks of a bit in opposite order,
+    # so that the two gates' coupling to vbn matches and the charge that a
+    # word change puts on vbn cancels.
+    def row_nets(r, row):
+        sides = ("off", "on") if r % 2 == 0 else ("on", "off")
+        return [f"{net}_{side}" for net in gate_nets(row) for side in sides]
 
     # --------------------------------------------------------------------------
     # Sink rows and their switch pairs
@@ -189,7 +192,7 @@ def draw_dac(layout):
 
     for r, row in enumerate(ROWS):
         base, sign = frame(r, band)
-        track      = dict(zip(row_nets(row), track_v))
+        track      = dict(zip(row_nets(r, row), track_v))
         strap      = "bottom" if sign > 0 else "top"
 
         def at(v):
@@ -399,7 +402,7 @@ def draw_dac(layout):
     via2(drawing, xh.strips[1], hold_y)
     box("met3", dump_x - 0.2, hold_y - 0.2, xh.strips[1] + 0.2,
         hold_y + 0.2)
-    box("met3", dump_x - 0.2, min(dump_ys) - 0.2, dump_x + 0.2,
+    box("met3", dump_x - 0.2, min(dump_ys + [hold_y]) - 0.2, dump_x + 0.2,
         max(dump_ys) + 0.2)
 
     # z: MP's copy and the followers' sources down to XH's gate
@@ -448,9 +451,9 @@ def draw_dac(layout):
         for net, x in ((f"{pin}_off", off_x), (f"{pin}_on", on_x)):
             ys = []
             for r, row in enumerate(ROWS):
-                if net in row_nets(row):
+                if net in row_nets(r, row):
                     base, sign = frame(r, band)
-                    y = base + sign * track_v[row_nets(row).index(net)]
+                    y = base + sign * track_v[row_nets(r, row).index(net)]
                     via2(drawing, x, y)
                     ys.append(y)
             low = -DRIVER_TRACKS[net.rsplit("_", 1)[1]]
