@@ -157,7 +157,7 @@ def draw_dac(layout):
     switch_w, switch_l = 0.42, 0.5
     pair     = mos_width(sink_l, 2)
     pitch    = pair + 0.4
-    band     = 18.6                  # p-tap row to p-tap row
+    band     = 19.4                  # p-tap row to p-tap row
     edge     = 6 * pitch + pair      # right end of the array
     strips   = (STRIP / 2, pair / 2, pair - STRIP / 2)
 
@@ -165,11 +165,11 @@ def draw_dac(layout):
     strap_v  = 0.535                 # gate strap met1 centre
     sink_v   = 0.9
     vss_v    = 1.1
-    track_v  = [4.2 + 0.42 * k for k in range(10)]
+    track_v  = [4.6 + 0.42 * k for k in range(10)]
     u_v      = 3.5                   # sink drain met1 taken up from here
-    switch_v = 8.2
+    switch_v = 8.6
     link_v   = switch_v + 0.21       # drains of a switch pair, in met2
-    dump_v   = 8.85
+    dump_v   = 9.25
     bus_v    = band / 2
 
     def via_stack(x, y):
