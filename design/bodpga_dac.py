@@ -8,7 +8,6 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 RULE = "* " + "-" * 76
 
-# Junctions of a single finger, one 0.29 um strip on each side
 NFET   = "sky130_fd_pr__nfet_01v8"
 PFET   = "sky130_fd_pr__pfet_01v8"
 PFET_L = "sky130_fd_pr__pfet_01v8_lvt"
@@ -20,6 +19,7 @@ DUMMY_ENDS, DUMMY_FREE = 12, 7
 
 
 def mos(name, drain, gate, source, bulk, model, w, l, reason):
+    """One device line; junctions of a single finger, 0.29 um strips."""
     area  = round(w * 0.29, 4)
     perim = round(2 * (w + 0.29), 2)
     return (f"{name:<9} {drain:<9} {gate:<9} {source:<7} {bulk:<4} "
@@ -37,9 +37,9 @@ def driver(pin):
     fm, nm = f"{pin}_fm", f"{pin}_nm"
     return [
         mos(f"XI{pin}_n", bar, pin, "vss", "vss", NFET, 0.42, 0.5,
-            "static gate drive only"),
+            "inverter, one gate load"),
         mos(f"XI{pin}_p", bar, pin, "vdd", "vdd", PFET, 2, 0.5,
-            "static gate drive only"),
+            "inverter, one gate load"),
         mos(f"XF{pin}_na", off, pin, fm, "vss", NFET, 0.42, 0.5,
             "weak stack, slow fall"),
         mos(f"XF{pin}_nb", fm, on, "vss", "vss", NFET, 0.42, 0.5,

@@ -13,8 +13,8 @@
 * its weak stack, so a switch opens only after its partner has
 * closed, and a unit's drain never floats into triode.
 
-XIsgn_n   sgn_bar   sgn       vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ static gate drive only
-XIsgn_p   sgn_bar   sgn       vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ static gate drive only
+XIsgn_n   sgn_bar   sgn       vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ inverter, one gate load
+XIsgn_p   sgn_bar   sgn       vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ inverter, one gate load
 XFsgn_na  sgn_off   sgn       sgn_fm  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
 XFsgn_nb  sgn_fm    sgn_on    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once on is high
 XFsgn_pa  sgn_off   sgn       vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
@@ -24,8 +24,8 @@ XNsgn_nb  sgn_on    sgn_off   sgn_nm  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=
 XNsgn_pa  sgn_on    sgn_bar   vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
 XNsgn_pb  sgn_on    sgn_off   vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
 
-XIhalf_n  half_bar  half      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ static gate drive only
-XIhalf_p  half_bar  half      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ static gate drive only
+XIhalf_n  half_bar  half      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ inverter, one gate load
+XIhalf_p  half_bar  half      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ inverter, one gate load
 XFhalf_na half_off  half      half_fm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
 XFhalf_nb half_fm   half_on   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once on is high
 XFhalf_pa half_off  half      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
@@ -35,8 +35,8 @@ XNhalf_nb half_on   half_off  half_nm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=
 XNhalf_pa half_on   half_bar  vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
 XNhalf_pb half_on   half_off  vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
 
-XImag0_n  mag0_bar  mag0      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ static gate drive only
-XImag0_p  mag0_bar  mag0      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ static gate drive only
+XImag0_n  mag0_bar  mag0      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ inverter, one gate load
+XImag0_p  mag0_bar  mag0      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ inverter, one gate load
 XFmag0_na mag0_off  mag0      mag0_fm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
 XFmag0_nb mag0_fm   mag0_on   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once on is high
 XFmag0_pa mag0_off  mag0      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
@@ -46,8 +46,8 @@ XNmag0_nb mag0_on   mag0_off  mag0_nm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=
 XNmag0_pa mag0_on   mag0_bar  vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
 XNmag0_pb mag0_on   mag0_off  vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
 
-XImag1_n  mag1_bar  mag1      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ static gate drive only
-XImag1_p  mag1_bar  mag1      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ static gate drive only
+XImag1_n  mag1_bar  mag1      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ inverter, one gate load
+XImag1_p  mag1_bar  mag1      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ inverter, one gate load
 XFmag1_na mag1_off  mag1      mag1_fm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
 XFmag1_nb mag1_fm   mag1_on   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once on is high
 XFmag1_pa mag1_off  mag1      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
@@ -57,8 +57,8 @@ XNmag1_nb mag1_on   mag1_off  mag1_nm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=
 XNmag1_pa mag1_on   mag1_bar  vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
 XNmag1_pb mag1_on   mag1_off  vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
 
-XImag2_n  mag2_bar  mag2      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ static gate drive only
-XImag2_p  mag2_bar  mag2      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ static gate drive only
+XImag2_n  mag2_bar  mag2      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ inverter, one gate load
+XImag2_p  mag2_bar  mag2      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ inverter, one gate load
 XFmag2_na mag2_off  mag2      mag2_fm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
 XFmag2_nb mag2_fm   mag2_on   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once on is high
 XFmag2_pa mag2_off  mag2      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
@@ -68,8 +68,8 @@ XNmag2_nb mag2_on   mag2_off  mag2_nm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=
 XNmag2_pa mag2_on   mag2_bar  vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
 XNmag2_pb mag2_on   mag2_off  vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
 
-XImag3_n  mag3_bar  mag3      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ static gate drive only
-XImag3_p  mag3_bar  mag3      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ static gate drive only
+XImag3_n  mag3_bar  mag3      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ inverter, one gate load
+XImag3_p  mag3_bar  mag3      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ inverter, one gate load
 XFmag3_na mag3_off  mag3      mag3_fm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
 XFmag3_nb mag3_fm   mag3_on   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once on is high
 XFmag3_pa mag3_off  mag3      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
@@ -79,8 +79,8 @@ XNmag3_nb mag3_on   mag3_off  mag3_nm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=
 XNmag3_pa mag3_on   mag3_bar  vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
 XNmag3_pb mag3_on   mag3_off  vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
 
-XImag4_n  mag4_bar  mag4      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ static gate drive only
-XImag4_p  mag4_bar  mag4      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ static gate drive only
+XImag4_n  mag4_bar  mag4      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ inverter, one gate load
+XImag4_p  mag4_bar  mag4      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ inverter, one gate load
 XFmag4_na mag4_off  mag4      mag4_fm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
 XFmag4_nb mag4_fm   mag4_on   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once on is high
 XFmag4_pa mag4_off  mag4      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
@@ -90,8 +90,8 @@ XNmag4_nb mag4_on   mag4_off  mag4_nm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=
 XNmag4_pa mag4_on   mag4_bar  vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
 XNmag4_pb mag4_on   mag4_off  vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise
 
-XImag5_n  mag5_bar  mag5      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ static gate drive only
-XImag5_p  mag5_bar  mag5      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ static gate drive only
+XImag5_n  mag5_bar  mag5      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ inverter, one gate load
+XImag5_p  mag5_bar  mag5      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ inverter, one gate load
 XFmag5_na mag5_off  mag5      mag5_fm vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ weak stack, slow fall
 XFmag5_nb mag5_fm   mag5_on   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  as=0.1218 ad=0.1218 ps=1.42  pd=1.42  $ falls only once on is high
 XFmag5_pa mag5_off  mag5      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5  as=0.58   ad=0.58   ps=4.58  pd=4.58  $ fast rise

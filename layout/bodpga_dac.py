@@ -11,8 +11,8 @@ from units import *
 # Unit array placement
 # ------------------------------------------------------------------------------
 # Six rows of seven sink pairs, fingers c = 0 to 13 from the left:
-#   row 5   x545452d53545x      U, switches below
-#   row 4   x54535dd15454x      D, switches above
+#   row 5   x545452d53545x      U, switch pairs below
+#   row 4   x54535dd15454x      D, switch pairs above
 #   row 3   x54352dd53545x      U
 #   row 2   x54535hh25345x      D
 #   row 1   x454510d53545x      U
@@ -36,7 +36,7 @@ def frame(r, band):
 
 
 def gate_nets(row):
-    """Gate nets of the switches in a row, one met2 track each."""
+    """Pins with units in a row; each has an on and an off track."""
     return [net for kind, net in NETS.items() if kind in row]
 
 
