@@ -523,3 +523,20 @@ followers of the regular kind lifted the level by about 1.07 V and dump to
 0.6 V. lvt pMOS followers of 1/1 on d_p and d_n, fed 1.5 uA from a copy of
 two units, set the holder's gate, and dump sits within -0.06 to +0.10 V of
 d over the corners at half of the dump current.
+
+5.12 Gate tracks over the sinks' gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawing of the second cut ran each bit's on and off tracks in
+met2 over the sinks' gates, as the first cut ran its one track a bit. The
+extracted DAC coupled up to 20 fF from a gate net to vbn, and the lowest
+track of a row more than the next, so mag5's off gate held 7.6 fF more
+than its on gate. A carry then left about -1.2 mV on vbn, and while both
+gates of a pair are high the switching nets kicked vbn by about 6 mV. The
+carry bench on the extracted pair gave -0.39 to +0.11 step at ss_hot and
+-0.46 to +0.29 step at ss_cold, worse than the first cut. Alternate rows
+now take a bit's on and off tracks in opposite order, so the net charge
+cancels, and the tracks run 0.7 um clear of the sinks' gates, which cuts
+the coupling to 8.6 fF for mag5 and about 2 fF for the other bits. Each
+band grew from 13.4 to 19.4 um, and the bench now gives -0.081 to -0.039
+step at ss_hot and -0.076 to +0.005 step at ss_cold.
