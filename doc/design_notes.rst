@@ -439,7 +439,11 @@ The drawn DAC has 19 dummy units at the row ends with their gates on vbn.
 signoff's lvs drops a dummy only when its gate, drain and source share one
 net, so the schematic declares them. They raise the DAC's load on vbn to
 about 9 pF a channel. The bias filter's corner falls below 2 MHz, which
-only slows vbn at power-up.
+slows vbn at power-up and also during a search: in the first cut a unit
+switched off at its drain fell into triode, and turning units on drew gate
+charge from vbn, so a trial moved every unit's current for several time
+constants of vbn. The second cut keeps every unit saturated (5.10), and the
+carry bench of the pair reads the error at the strobe.
 
 5.5 Inner probe lost in the extracted DAC
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -495,6 +499,47 @@ took them for a run. The bench now copies the compiled controller into its
 own run folder under a name without capitals and names it there, it treats
 both messages as failures, and it refuses a record in which ready is still
 high when reset ends.
+
+5.10 Switch pairs that broke before they made
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The second cut steers each unit to sum or to dump. Its first drivers were
+two inverters a pin, a strong pull-up and a weak pull-down each, the second
+inverter making the on gate from the off gate. The pMOS of the second
+inverter turned on only once the off gate had fallen near 0.8 V, where the
+dump switch was already off, so at the carry the mag5 units' drains fell
+from 0.33 to 0.23 V and vbn dipped by 2.7 mV in a scratch run of the DAC at
+tt. Each pin now drives a NAND latch whose outputs fall only once the other
+output is high, through a weak stack, and the drains stay above 0.27 V.
+
+5.11 Dump holder biased from vbn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The DAC keeps its ports, because other benches instantiate it, so the
+holder's bias had to come from vbn, d_p or d_n, and the leak row allows no
+current at d_p or d_n. An lvt follower with its gate on vbn held dump at
+0.08 to 0.12 V over the corners, since vbn is a single VGS, and pMOS
+followers of the regular kind lifted the level by about 1.07 V and dump to
+0.6 V. lvt pMOS followers of 1/1 on d_p and d_n, fed 1.5 uA from a copy of
+two units, set the holder's gate, and dump sits within -0.06 to +0.10 V of
+d over the corners at half of the dump current.
+
+5.12 Gate tracks over the sinks' gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawing of the second cut ran each bit's on and off tracks in
+met2 over the sinks' gates, as the first cut ran its one track a bit. The
+extracted DAC coupled up to 20 fF from a gate net to vbn, and the lowest
+track of a row more than the next, so mag5's off gate held 7.6 fF more
+than its on gate. A carry then left about -1.2 mV on vbn, and while both
+gates of a pair are high the switching nets kicked vbn by about 6 mV. The
+carry bench on the extracted pair gave -0.39 to +0.11 step at ss_hot and
+-0.46 to +0.29 step at ss_cold, worse than the first cut. Alternate rows
+now take a bit's on and off tracks in opposite order, so the net charge
+cancels, and the tracks run 0.7 um clear of the sinks' gates, which cuts
+the coupling to 8.6 fF for mag5 and about 2 fF for the other bits. Each
+band grew from 13.4 to 19.4 um, and the bench now gives -0.081 to -0.039
+step at ss_hot and -0.076 to +0.005 step at ss_cold.
 
 6 Whole pair in CI
 ------------------
