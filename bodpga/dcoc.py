@@ -70,7 +70,8 @@ def _vectors():
     for ch in CHANNELS:
         names += [f"{stem}_{ch}" for stem in
                   ("lo", "hi", "x", "dlo", "dhi", "dd", "vlo", "vhi", "os",
-                   "ofs", "s", "d", "r", "m", "vo0", "vf", "vz", "vs")]
+                   "ofs", "s", "d", "r", "m", "n", "vo0", "vf", "vn", "vz",
+                   "vs")]
         names += [f"b{bit}_{ch}" for bit in range(BITS)]
     return [f"let {name} = 0" for name in names]
 
@@ -188,6 +189,13 @@ def _search(code):
     lines += ["op"]
     lines += [f"let vf_{ch} = v(outp_{ch}) - v(outn_{ch})" for ch in CHANNELS]
 
+    # The neighbour is one unit more, or one less at full scale
+    for ch in CHANNELS:
+        lines += [f"let n_{ch} = m_{ch} + 1 - 2 * (m_{ch} ge {FULL_SCALE})"]
+        lines += _word(ch, f"s_{ch}", f"n_{ch}")
+    lines += ["op"]
+    lines += [f"let vn_{ch} = v(outp_{ch}) - v(outn_{ch})" for ch in CHANNELS]
+
     for ch in CHANNELS:
         lines += _word(ch, f"s_{ch}", Z_WORD)
     lines += ["op"]
@@ -206,7 +214,8 @@ def _search(code):
         stage = f" stage=$&vs_{ch}" if code == RANGE_CODE else ""
         lines += [f"echo \"dcoc word code={code} channel={ch} sign=$&s_{ch} "
                   f"magnitude=$&m_{ch} untrimmed=$&vo0_{ch} "
-                  f"residual=$&vf_{ch} z16=$&vz_{ch}{stage}\""]
+                  f"residual=$&vf_{ch} neighbour=$&vn_{ch} "
+                  f"z16=$&vz_{ch}{stage}\""]
     return lines
 
 
@@ -344,6 +353,17 @@ def unit_volts(record):
     if step <= 0:
         raise BenchError(f"the trim current moves the output the wrong way "
                          f"({step * 1e3:.3f} mV a unit)")
+    return step
+
+
+def step_volts(record):
+    """Output change of one unit at the final word, from its neighbour."""
+    if "neighbour" not in record:
+        raise BenchError("the search record has no neighbour of its word")
+    step = abs(record["neighbour"] - record["residual"])
+    if step <= 0:
+        raise BenchError("the neighbour of the final word leaves the output "
+                         "where it was")
     return step
 
 

@@ -3,86 +3,31 @@
 # ------------------------------------------------------------------------------
 
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 
 import numpy as np
 
-from bodpga import dcoc, measure
-from bodpga.model_bench import ROOT, BenchError, assemble
-from bodpga.waveform import DataFileError, read_table
+from bodpga import cosim, dcoc, measure
+from bodpga.model_bench import BenchError
+from bodpga.waveform import DataFileError
 
 DECK        = "benches/function_iq.sp"
-COSIM       = "build/dcoc_cosim.vvp"
-COSIM_COPY  = "dcoc_cosim.vvp"
-TIMEOUT_S   = 3600           # one run, far above the quarter hour it takes
+RECORD      = "function_iq.dat"
 TONE_HZ     = 2e6
 STEP_DB     = 2.5
 MEAN_POINTS = 4000
+READY_FALLS = 8              # clocks after cal's synchronisers, at most
 
 # Schedule of the deck, in seconds
 RESET_END   = 2e-6
-TONE_ON     = 38e-6
+CAL_ON      = 11e-6
+TONE_ON     = 31e-6
 OFFSET_I    = 8e-3
 OFFSET_Q    = -5e-3
 
 # Record of each code: (code, start, end), whole periods of the tone
-WINDOWS     = ((0, 39e-6, 41e-6),
-               (7, 42e-6, 44e-6))
-
-FAILURE = re.compile(r"^\s*error\b|simulation\(s\) aborted|no such vector|"
-                     r"can't find|cosim.*fail|unable to open|"
-                     r"mismatched xspice/co-simulator", re.IGNORECASE)
-
-
-# ------------------------------------------------------------------------------
-# Run
-# ------------------------------------------------------------------------------
-
-# ngspice lowercases the d_cosim model's sim_args, so the deck names a copy
-# in its own folder, whose name has no capitals, instead of a full path.
-def deck_text(header, netlist):
-    text = assemble(DECK, header, netlist, 7)
-    if "COSIM_VVP" not in text:
-        raise BenchError(f"{DECK} names no COSIM_VVP for the controller")
-    return text.replace("COSIM_VVP", COSIM_COPY)
-
-
-def simulate(header, netlist, folder, name="function_iq"):
-    cosim = os.path.join(ROOT, COSIM)
-    if not os.path.isfile(cosim):
-        raise BenchError(f"{COSIM} is missing; make cosim builds it")
-
-    run_folder = os.path.join(folder, name)
-    os.makedirs(run_folder, exist_ok=True)
-    shutil.copyfile(cosim, os.path.join(run_folder, COSIM_COPY))
-    with open(os.path.join(run_folder, "run.sp"), "w") as handle:
-        handle.write(deck_text(header, netlist))
-
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    log_path    = os.path.join(run_folder, "run.log")
-    with open(log_path, "w") as log:
-        try:
-            result = subprocess.run(["ngspice", "-b", "run.sp"],
-                                    cwd=run_folder, stdout=log,
-                                    stderr=subprocess.STDOUT,
-                                    env=environment, timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{name}: ngspice ran past {TIMEOUT_S} s") \
-                from None
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}, "
-                         f"see {log_path}")
-    with open(log_path) as log:
-        for line in log:
-            if FAILURE.search(line):
-                raise BenchError(f"{name}: {line.strip()} ({log_path})")
-    table = read_table(os.path.join(run_folder, "function_iq.dat"))
-    table.require_scale("time")
-    return table
+WINDOWS     = ((0, 32e-6, 34e-6),
+               (7, 35e-6, 37e-6))
 
 
 # ------------------------------------------------------------------------------
@@ -100,42 +45,54 @@ def _window(table, start, end):
     return slice(first, last)
 
 
-def _mean(time, values, start, end):
+def mean(table, name, start, end):
     """Mean over [start, end) on an even grid, since time steps vary."""
+    keep = _window(table, start, end)
     grid = np.linspace(start, end, MEAN_POINTS, endpoint=False)
-    return float(np.mean(np.interp(grid, time, values)))
+    return float(np.mean(np.interp(grid, table.scale[keep],
+                                   table.real(name)[keep])))
 
 
-def calibration_time(table):
-    """From the end of reset to ready, in seconds."""
-    time   = table.scale
-    supply = table.real("supply")
-    ready  = table.real("ready") > supply / 2
+def _high(table, name, at):
+    supply = float(np.interp(at, table.scale, table.real("supply")))
+    return float(np.interp(at, table.scale, table.real(name))) > supply / 2
 
-    # Reset clears ready, so a ready still high there means no controller ran
-    level = float(np.interp(RESET_END, time, supply)) / 2
-    if float(np.interp(RESET_END, time, table.real("ready"))) > level:
-        raise BenchError(f"{table.path}: ready was high at the end of reset")
 
-    after = (time > RESET_END) & ready
-    if not after.any():
-        raise BenchError(f"{table.path}: ready never rose")
-    return float(time[np.argmax(after)] - RESET_END)
+def calibration_time(table, request, request_at):
+    """From a request's rising edge to ready's, in seconds.
+
+    ready must be low within a few clocks of the request, since the
+    controller drops it for any calibration.
+    """
+    time  = table.scale
+    ready = table.real("ready") > table.real("supply") / 2
+    if not _high(table, request, request_at + 1 / cosim.CLOCK_HZ):
+        raise BenchError(f"{table.path}: {request} is not high after "
+                         f"{request_at * 1e6:g} us")
+
+    falls_by = request_at + READY_FALLS / cosim.CLOCK_HZ
+    low = (time > request_at) & (time <= falls_by) & ~ready
+    if not low.any():
+        raise BenchError(f"{table.path}: ready was not low within "
+                         f"{READY_FALLS} clocks of {request} at "
+                         f"{request_at * 1e6:g} us")
+    rises = (time > time[np.argmax(low)]) & ready
+    if not rises.any():
+        raise BenchError(f"{table.path}: ready never rose after {request} at "
+                         f"{request_at * 1e6:g} us")
+    return float(time[np.argmax(rises)] - request_at)
 
 
 def pin_word(table, channel, at):
     """Signed word on a channel's trim pins at a time."""
-    time   = table.scale
-    level  = float(np.interp(at, time, table.real("supply"))) / 2
-    bit    = lambda name: float(np.interp(at, time, table.real(name))) > level
     magnitude = sum(1 << k for k in range(dcoc.BITS)
-                    if bit(f"v(mag{k}_{channel})"))
-    return magnitude if bit(f"v(sgn_{channel})") else -magnitude
+                    if _high(table, f"mag{k}_{channel}", at))
+    return magnitude if _high(table, f"sgn_{channel}", at) else -magnitude
 
 
 def transient_figures(table):
     """Gain error, residual offset and word of each code and channel."""
-    if RESET_END + calibration_time(table) >= TONE_ON:
+    if CAL_ON + calibration_time(table, "cal_a", CAL_ON) >= TONE_ON:
         raise BenchError("the calibration ran into the tone")
     results = {}
     for code, start, end in WINDOWS:
@@ -147,65 +104,81 @@ def transient_figures(table):
             gain = measure.tone_gain_db(time, vout, vin, TONE_HZ, start)
             results[(code, channel)] = {
                 "gain_error_db": gain - STEP_DB * (code + 1),
-                "residual_mv":   _mean(time, vout, start, end) * 1e3,
+                "residual_mv":   mean(table, f"vout_{channel}", start,
+                                      end) * 1e3,
                 "word":          pin_word(table, channel, end)}
     return results
+
+
+# ------------------------------------------------------------------------------
+# Printed figures
+# ------------------------------------------------------------------------------
+
+def residual_pairs(results, words, keys):
+    """Residual in mV and in steps of its code, and the step in mV."""
+    pairs = [("residual_mv", results[key]["residual_mv"]) for key in keys]
+    steps = {key: dcoc.step_volts(words[key]) * 1e3 for key in keys}
+    pairs += [("residual_steps", results[key]["residual_mv"] / steps[key])
+              for key in keys]
+    pairs += [(f"step_{channel}_{code}_mv", steps[(code, channel)])
+              for code, channel in keys]
+    return pairs
+
+
+def word_pairs(results, words, keys):
+    pairs = []
+    for code, channel in keys:
+        search = dcoc.signed_word(words[(code, channel)])
+        found  = results[(code, channel)]["word"]
+        pairs += [(f"word_{channel}_{code}",        found),
+                  (f"search_word_{channel}_{code}", search),
+                  ("word_difference",               abs(found - search))]
+    return pairs
+
+
+def figures(results, words, calibration_s, reversals, clocks):
+    keys  = [(code, channel) for code, _, _ in WINDOWS
+             for channel in dcoc.CHANNELS]
+    pairs = [("gain_error_db", results[key]["gain_error_db"]) for key in keys]
+    pairs += residual_pairs(results, words, keys)
+    pairs += word_pairs(results, words, keys)
+    pairs += [("calibration_us",  calibration_s * 1e6),
+              ("time_reversals",  reversals),
+              ("replayed_clocks", clocks)]
+    return pairs
+
+
+def print_figures(bench, pairs):
+    for name, value in pairs:
+        if not math.isfinite(value):
+            print(f"error: {bench}: {name} came out as {value}",
+                  file=sys.stderr)
+            return 1
+    sys.stdout.write("".join(f"{name} = {value:.6g}\n"
+                             for name, value in pairs))
+    return 0
 
 
 # ------------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------------
 
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; signoff sets it for a command "
-                         f"bench")
-    return value
-
-
-def figures(results, words, calibration_s):
-    pairs = []
-    for name in ("gain_error_db", "residual_mv"):
-        for code, _, _ in WINDOWS:
-            for channel in dcoc.CHANNELS:
-                pairs += [(name, results[(code, channel)][name])]
-    for code, _, _ in WINDOWS:
-        for channel in dcoc.CHANNELS:
-            search = dcoc.signed_word(words[(code, channel)])
-            found  = results[(code, channel)]["word"]
-            pairs += [(f"word_{channel}_{code}",        found),
-                      (f"search_word_{channel}_{code}", search),
-                      ("word_difference",               abs(found - search))]
-    pairs += [("calibration_us", calibration_s * 1e6)]
-    return pairs
-
-
 def main():
     try:
-        header  = _environment("SIGNOFF_HEADER")
-        netlist = _environment("SIGNOFF_NETLIST")
-        folder  = _environment("SIGNOFF_DIR")
-
-        table       = simulate(header, netlist, folder)
+        header, netlist, folder = cosim.signoff_paths()
+        table, reversals = cosim.simulate(DECK, header, netlist, folder,
+                                          "function_iq", RECORD)
+        clocks      = cosim.check_replay(table, folder)
         results     = transient_figures(table)
-        calibration = calibration_time(table)
+        calibration = calibration_time(table, "cal_a", CAL_ON)
         _, words    = dcoc.run(header, netlist, folder, OFFSET_I, OFFSET_Q,
                                name="search")
-        pairs = figures(results, words, calibration)
+        pairs = figures(results, words, calibration, reversals, clocks)
     except (BenchError, DataFileError, measure.MeasurementError, KeyError,
             ValueError, OSError) as problem:
         print(f"error: function_iq: {problem}", file=sys.stderr)
         return 1
-
-    for name, value in pairs:
-        if not math.isfinite(value):
-            print(f"error: function_iq: {name} came out as {value}",
-                  file=sys.stderr)
-            return 1
-    sys.stdout.write("".join(f"{name} = {value:.6g}\n"
-                             for name, value in pairs))
-    return 0
+    return print_figures("function_iq", pairs)
 
 
 if __name__ == "__main__":

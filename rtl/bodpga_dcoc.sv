@@ -9,6 +9,7 @@ module bodpga_dcoc (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cal,
+    input  logic       recal,
     input  logic [3:0] gain,
     input  logic       cmp_i,
     input  logic       cmp_q,
@@ -30,6 +31,9 @@ module bodpga_dcoc (
     localparam logic [4:0] SIGN_SETTLE   = 5'd16;
     localparam logic [4:0] TRIAL_SETTLE  = 5'd4;
     localparam logic [4:0] LAST_MAJORITY = TRIAL_SETTLE + 5'd4;
+
+    // Code 7 drives every gain pin low, as reset does
+    localparam logic [3:0] RESET_GAIN    = 4'd7;
 
     typedef enum logic [1:0] {
         IDLE,
@@ -83,25 +87,83 @@ module bodpga_dcoc (
     endfunction
 
     // -------------------------------------------------------------------------
+    // Synchronisers
+    // -------------------------------------------------------------------------
+
+    // Reset is asserted at once and released two edges later.
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    logic       cal_meta;
+    logic       cal_sync;
+    logic       cal_last;
+    logic       recal_meta;
+    logic       recal_sync;
+    logic       recal_last;
+    logic [3:0] gain_meta;
+    logic [3:0] gain_sync;
+    logic [3:0] gain_last;
+    logic [3:0] gain_held;
+
+    // Bits of gain may resolve on different edges, so a value is taken only
+    // when two successive synchronised samples agree; a mix lasts one edge.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            cal_meta   <= 1'b0;
+            cal_sync   <= 1'b0;
+            cal_last   <= 1'b0;
+            recal_meta <= 1'b0;
+            recal_sync <= 1'b0;
+            recal_last <= 1'b0;
+            gain_meta  <= RESET_GAIN;
+            gain_sync  <= RESET_GAIN;
+            gain_last  <= RESET_GAIN;
+            gain_held  <= RESET_GAIN;
+        end else begin
+            cal_meta   <= cal;
+            cal_sync   <= cal_meta;
+            cal_last   <= cal_sync;
+            recal_meta <= recal;
+            recal_sync <= recal_meta;
+            recal_last <= recal_sync;
+            gain_meta  <= gain;
+            gain_sync  <= gain_meta;
+            gain_last  <= gain_sync;
+            if (gain_sync == gain_last)
+                gain_held <= gain_sync;
+        end
+    end
+
+    // -------------------------------------------------------------------------
     // State
     // -------------------------------------------------------------------------
 
     phase_t     phase;
     logic [3:0] code;
+    logic       single;
     logic [4:0] timer;
     logic [5:0] trial;
     logic [1:0] votes_i;
     logic [1:0] votes_q;
-    logic       cal_last;
 
-    logic [6:0] words_i [0:8];
-    logic [6:0] words_q [0:8];
+    logic [LAST_CODE:0][6:0] words_i;
+    logic [LAST_CODE:0][6:0] words_q;
 
     // -------------------------------------------------------------------------
     // Decisions
     // -------------------------------------------------------------------------
 
-    logic       start;
+    logic       start_cal;
+    logic       start_recal;
     logic       voting;
     logic       last_vote;
     logic       strobe_next;
@@ -111,12 +173,15 @@ module bodpga_dcoc (
     logic       keep_q;
     logic [6:0] final_i;
     logic [6:0] final_q;
-    logic       finishing;
+    logic       last_code;
     logic [3:0] row;
     logic [6:0] applied_i;
     logic [6:0] applied_q;
 
-    assign start = cal & ~cal_last;
+    // A request is taken only in IDLE. One that rises during a search is
+    // dropped, not queued: its pin must fall and rise again after ready.
+    assign start_cal   = cal_sync & ~cal_last;
+    assign start_recal = recal_sync & ~recal_last;
 
     // The two lowest bits take three strobes each
     assign voting    = (phase == MAGNITUDE) && (trial[1] || trial[0]);
@@ -143,14 +208,17 @@ module bodpga_dcoc (
     assign final_i = {dac_i[6], rounded(dac_i[5:0], agree_i)};
     assign final_q = {dac_q[6], rounded(dac_q[5:0], agree_q)};
 
-    // The last code's word is written on the same edge that first reads it
-    assign finishing = (phase == ROUNDING) && strobe && code == LAST_CODE;
-    assign row       = table_row(gain);
+    assign last_code = single || code == LAST_CODE;
 
+    // One registered gain gives both the pins and the row, so a change
+    // applies one whole code and its word on one edge.
+    assign row = table_row(gain_held);
+
+    // The last word is written on the same edge that first applies it
     always_comb begin
         applied_i = words_i[row];
         applied_q = words_q[row];
-        if (finishing && row == LAST_CODE) begin
+        if (phase == ROUNDING && row == code) begin
             applied_i = final_i;
             applied_q = final_q;
         end
@@ -160,9 +228,13 @@ module bodpga_dcoc (
     // Word table, one word per code and channel
     // -------------------------------------------------------------------------
 
-    // The table has no reset: every row is written before ready rises.
-    always_ff @(posedge clk) begin
-        if (!start && phase == ROUNDING && strobe) begin
+    // Every row starts at zero, so a recalibration straight after reset
+    // leaves no other row unknown.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            words_i <= '0;
+            words_q <= '0;
+        end else if (phase == ROUNDING && strobe) begin
             words_i[code] <= final_i;
             words_q[code] <= final_q;
         end
@@ -172,15 +244,15 @@ module bodpga_dcoc (
     // Sequencer
     // -------------------------------------------------------------------------
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             phase         <= IDLE;
             code          <= 4'd0;
+            single        <= 1'b0;
             timer         <= 5'd0;
             trial         <= 6'd0;
             votes_i       <= 2'd0;
             votes_q       <= 2'd0;
-            cal_last      <= 1'b0;
             {degen, load} <= 5'd0;
             dac_i         <= 7'd0;
             dac_q         <= 7'd0;
@@ -189,27 +261,25 @@ module bodpga_dcoc (
             strobe        <= 1'b0;
             ready         <= 1'b0;
         end else begin
-            cal_last <= cal;
-            strobe   <= 1'b0;
+            strobe <= 1'b0;
 
-            if (start) begin
-                phase         <= SIGN;
-                code          <= 4'd0;
-                timer         <= 5'd0;
-                votes_i       <= 2'd0;
-                votes_q       <= 2'd0;
-                {degen, load} <= decode(4'd0);
-                dac_i         <= 7'd0;
-                dac_q         <= 7'd0;
-                half          <= 1'b0;
-                sense         <= 1'b1;
-                ready         <= 1'b0;
-
-            end else if (phase == IDLE) begin
-                {degen, load} <= decode(gain);
-                if (ready) begin
-                    dac_i <= applied_i;
-                    dac_q <= applied_q;
+            if (phase == IDLE) begin
+                if (start_cal || start_recal) begin
+                    phase         <= SIGN;
+                    code          <= start_cal ? 4'd0 : row;
+                    single        <= !start_cal;
+                    timer         <= 5'd0;
+                    votes_i       <= 2'd0;
+                    votes_q       <= 2'd0;
+                    {degen, load} <= start_cal ? decode(4'd0) : decode(gain_held);
+                    dac_i         <= 7'd0;
+                    dac_q         <= 7'd0;
+                    sense         <= 1'b1;
+                    ready         <= 1'b0;
+                end else begin
+                    {degen, load} <= decode(gain_held);
+                    dac_i         <= applied_i;
+                    dac_q         <= applied_q;
                 end
 
             end else if (!strobe) begin
@@ -249,9 +319,9 @@ module bodpga_dcoc (
                     ROUNDING: begin
                         half  <= 1'b0;
                         timer <= 5'd0;
-                        if (code == LAST_CODE) begin
+                        if (last_code) begin
                             phase         <= IDLE;
-                            {degen, load} <= decode(gain);
+                            {degen, load} <= decode(gain_held);
                             dac_i         <= applied_i;
                             dac_q         <= applied_q;
                             sense         <= 1'b0;

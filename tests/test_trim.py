@@ -14,7 +14,7 @@ import sys
 import pytest
 
 import make_cases as cases
-from bodpga import dcoc, function_iq
+from bodpga import cosim, dcoc, function_iq, recal
 from bodpga.model_bench import BenchError
 from bodpga.waveform import read_table
 from conftest import ROOT
@@ -310,7 +310,8 @@ def test_deck_carries_the_block_before_its_end():
                                           if line.startswith(".save"))
 
 
-@pytest.mark.parametrize("module", ["bodpga.dcoc", "bodpga.function_iq"])
+@pytest.mark.parametrize("module", ["bodpga.dcoc", "bodpga.function_iq",
+                                    "bodpga.recal"])
 def test_command_without_signoff_fails(module):
     result = command(module)
     assert result.returncode == 1
@@ -329,19 +330,24 @@ TRANSIENT = {(0, "i"): (0.0,  1.2,  7), (0, "q"): (0.3,  -2.3, -5),
 
 def test_case_steps_miss_the_record_edges():
     time = table().scale
-    assert 39e-6 not in time and 42e-6 not in time
-    assert 41e-6 in time
+    assert 32e-6 not in time and 35e-6 not in time
+    assert 34e-6 in time
 
 
-def test_calibration_time_from_the_end_of_reset():
-    assert function_iq.calibration_time(table()) \
-        == pytest.approx(33.5e-6, abs=1e-12)
+def test_calibration_time_from_the_rising_edge_of_cal():
+    assert function_iq.calibration_time(table(), "cal_a", 11e-6) \
+        == pytest.approx(17.5e-6, abs=1e-12)
+
+
+def test_request_that_never_rose_fails():
+    with pytest.raises(BenchError, match="rst_a is not high after 1 us"):
+        function_iq.calibration_time(table(), "rst_a", 1e-6)
 
 
 @pytest.mark.parametrize("channel, at, word", [
     ("i", 20e-6, 42), ("q", 20e-6, -21),
-    ("i", 41e-6, 7),  ("q", 41e-6, -5),
-    ("i", 44e-6, 23), ("q", 44e-6, -14)])
+    ("i", 34e-6, 7),  ("q", 34e-6, -5),
+    ("i", 37e-6, 23), ("q", 37e-6, -14)])
 def test_word_on_the_pins(channel, at, word):
     assert function_iq.pin_word(table(), channel, at) == word
 
@@ -362,53 +368,81 @@ def test_printed_figures_against_the_search():
     _, words = dcoc.parse(log())
     words    = copy.deepcopy(words)
     words[(7, "i")]["magnitude"] = 22.0
-    pairs = function_iq.figures(results, words, 33.5e-6)
+    pairs = function_iq.figures(results, words, 17.5e-6, 3, 1150)
 
     names = [name for name, _ in pairs]
-    assert names[:8] == ["gain_error_db"] * 4 + ["residual_mv"] * 4
+    assert names[:12] == (["gain_error_db"] * 4 + ["residual_mv"] * 4
+                          + ["residual_steps"] * 4)
     assert [value for _, value in pairs[:4]] == pytest.approx(
         [0.0, 0.3, 0.0, -0.2], abs=0.005)
     assert [value for _, value in pairs[4:8]] == pytest.approx(
         [1.2, -2.3, -3.4, 4.5], abs=0.1)
-    assert pairs[8:20] == [
+
+    # Steps of the case search: 1.05 units of 1.55, 1.55, 3.70 and 3.60 mV
+    steps = [1.05 * unit for unit in (1.55, 1.55, 3.70, 3.60)]
+    assert [value for _, value in pairs[8:12]] == pytest.approx(
+        [mv / step for mv, step in zip([1.2, -2.3, -3.4, 4.5], steps)],
+        abs=0.1 / 1.6)
+    assert pairs[12:16] == [
+        ("step_i_0_mv", pytest.approx(steps[0], rel=1e-5)),
+        ("step_q_0_mv", pytest.approx(steps[1], rel=1e-5)),
+        ("step_i_7_mv", pytest.approx(steps[2], rel=1e-5)),
+        ("step_q_7_mv", pytest.approx(steps[3], rel=1e-5))]
+    assert pairs[16:28] == [
         ("word_i_0", 7),    ("search_word_i_0", 7),    ("word_difference", 0),
         ("word_q_0", -5),   ("search_word_q_0", -5),   ("word_difference", 0),
         ("word_i_7", 23),   ("search_word_i_7", 22),   ("word_difference", 1),
         ("word_q_7", -14),  ("search_word_q_7", -14),  ("word_difference", 0)]
-    assert pairs[20:] == [("calibration_us", pytest.approx(33.5, abs=1e-9))]
+    assert pairs[28:] == [("calibration_us", pytest.approx(17.5, abs=1e-9)),
+                          ("time_reversals", 3), ("replayed_clocks", 1150)]
+
+
+def test_step_from_the_neighbour_of_the_final_word():
+    record = {"residual": 1.0e-3, "neighbour": -2.9e-3}
+    assert dcoc.step_volts(record) == pytest.approx(3.9e-3, rel=1e-9)
+
+
+def test_search_record_without_a_neighbour_fails():
+    with pytest.raises(BenchError, match="no neighbour"):
+        dcoc.step_volts({"residual": 1.0e-3})
+
+
+def test_neighbour_that_does_not_move_the_output_fails():
+    with pytest.raises(BenchError, match="leaves the output"):
+        dcoc.step_volts({"residual": 1.0e-3, "neighbour": 1.0e-3})
+
+
+def test_block_tries_the_neighbour_one_unit_down_at_full_scale(block):
+    lines = section(block.splitlines(), "* code 7")
+    assert "let n_i = m_i + 1 - 2 * (m_i ge 63)" in lines
+    assert lines.index("let n_q = m_q + 1 - 2 * (m_q ge 63)") \
+        < lines.index("let vn_q = v(outp_q) - v(outn_q)")
 
 
 def test_ready_that_never_rises_fails():
     never = table("function_iq_never_ready.dat")
     with pytest.raises(BenchError, match="ready never rose"):
-        function_iq.calibration_time(never)
+        function_iq.calibration_time(never, "cal_a", 11e-6)
     with pytest.raises(BenchError, match="ready never rose"):
         function_iq.transient_figures(never)
 
 
-def test_ready_high_at_the_end_of_reset_fails():
+def test_ready_that_stays_high_after_cal_fails():
     early = table("function_iq_ready_at_reset.dat")
-    with pytest.raises(BenchError, match="ready was high at the end of reset"):
-        function_iq.calibration_time(early)
+    with pytest.raises(BenchError, match="ready was not low within 8 clocks"):
+        function_iq.calibration_time(early, "cal_a", 11e-6)
 
 
-@pytest.mark.parametrize("line", [
-    "/run/build/dcoc_cosim.vvp: Unable to open input file.",
-    "Instance: adcoc   Message: Warning: mismatched XSPICE/co-simulator "
-    "input counts: 9/0."])
-def test_controller_that_did_not_load_is_a_failure(line):
-    assert function_iq.FAILURE.search(line)
-
-
-def test_deck_names_the_controller_without_capitals():
-    text = function_iq.deck_text("/Run/Header.spice", "/Run/Cells.spice")
+@pytest.mark.parametrize("deck", [function_iq.DECK, recal.DECK])
+def test_deck_names_the_controller_without_capitals(deck):
+    text = cosim.deck_text(deck, "/Run/Header.spice", "/Run/Cells.spice", 7)
     model = [line for line in text.splitlines() if "d_cosim" in line]
-    assert model and all(function_iq.COSIM_COPY in line for line in model)
-    assert function_iq.COSIM_COPY == function_iq.COSIM_COPY.lower()
+    assert model and all(cosim.COSIM_COPY in line for line in model)
+    assert cosim.COSIM_COPY == cosim.COSIM_COPY.lower()
 
 
 def test_record_that_ends_before_code_7_fails():
-    with pytest.raises(BenchError, match="does not span 42 to 44 us"):
+    with pytest.raises(BenchError, match="does not span 35 to 37 us"):
         function_iq.transient_figures(table("function_iq_short.dat"))
 
 

@@ -7,7 +7,7 @@
 `timescale 1ns/1ps
 
 module dcoc_cosim (
-    input  logic [8:0]  in,
+    input  logic [9:0]  in,
     output logic [22:0] out
 );
 
@@ -16,9 +16,10 @@ module dcoc_cosim (
     logic [6:0]  dac_i, dac_q;
 
     bodpga_dcoc controller (
-        .clk    (in[7]),
-        .rst_n  (in[8]),
-        .cal    (in[6]),
+        .clk    (in[8]),
+        .rst_n  (in[9]),
+        .cal    (in[7]),
+        .recal  (in[6]),
         .gain   (in[5:2]),
         .cmp_i  (in[1]),
         .cmp_q  (in[0]),

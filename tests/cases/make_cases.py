@@ -100,7 +100,8 @@ CROSSTALK_PHASE   = 1.0        # rad
 
 # Trim search: comparator records as (dlo, dhi, vlo, vhi, offset) and words
 # as (sign, magnitude, untrimmed, unit, residual) for I and Q, in V at the
-# output. The word of 16 units and the stage ahead follow from them.
+# output. The word of 16 units, the neighbour of the final word and the stage
+# ahead follow from them.
 DCOC_COMPARATORS = {"i": (0, 1, -0.0102, 0.0098,  0.0002),
                     "q": (0, 1, -0.0095, 0.0105, -0.0005)}
 DCOC_WORDS = {
@@ -114,15 +115,17 @@ DCOC_WORDS = {
     7: ((1, 23, 85.1e-3, 3.70e-3,  1.20e-3), (0, 14, -52.0e-3, 3.60e-3, -1.10e-3)),
     8: ((1,  5,  6.3e-3, 1.25e-3, -0.05e-3), (0,  3,  -4.6e-3, 1.25e-3,  0.25e-3))}
 DCOC_STAGE_V = 30e-3         # 3 mV ahead through the 20 dB code
+DCOC_STEP    = 1.05          # of the unit, the step at the final word
 
 # Calibrating transient on the schedule of benches/function_iq.sp, with
 # gains and residuals per (code, channel) and signed words on the pins
 FIQ_RESET_END  = 2e-6
-FIQ_TONE_ON    = 38e-6
-FIQ_STEP       = 41e-6
-FIQ_END        = 44e-6
-FIQ_READY      = 35.5e-6     # 33.5 us of calibration
-FIQ_PIN_DELAY  = 65e-9       # a clock and the bridges after the step
+FIQ_CAL_ON     = 11e-6
+FIQ_TONE_ON    = 31e-6
+FIQ_STEP       = 34e-6
+FIQ_END        = 37e-6
+FIQ_READY      = 28.5e-6     # 17.5 us of calibration
+FIQ_PIN_DELAY  = 130e-9      # four clocks and the bridges after the step
 FIQ_SUPPLY     = 1.8
 FIQ_OFFSET     = {"i": 8e-3, "q": -5e-3}
 FIQ_TONE       = {0: 0.15 / 10 ** 0.125, 7: 0.015}
@@ -409,12 +412,14 @@ def dcoc_records():
         for channel, word in zip("iq", pair):
             sign, magnitude, untrimmed, unit, residual = word
             z16   = untrimmed - (1 if sign else -1) * 16 * unit
+            neighbour = residual + (1 if sign else -1) * DCOC_STEP * unit
             stage = f" stage={ngspice_number(untrimmed + DCOC_STAGE_V)}" \
                 if code == 7 else ""
             records.append(
                 f"dcoc word code={code} channel={channel} sign={sign} "
                 f"magnitude={magnitude} untrimmed={ngspice_number(untrimmed)} "
-                f"residual={ngspice_number(residual)} z16={ngspice_number(z16)}"
+                f"residual={ngspice_number(residual)} "
+                f"neighbour={ngspice_number(neighbour)} z16={ngspice_number(z16)}"
                 f"{stage}")
     return records
 
@@ -446,15 +451,16 @@ def write_dcoc(folder):
 
 def fiq_time(end):
     """Coarse steps outside the records of the codes, and uneven steps like
-    ngspice's in them that miss 39 and 42 us and land on the step at 41 us."""
+    ngspice's in them that miss 32 and 35 us and land on the step at 34 us."""
     time = [0.0, 0.25e-6, 0.5e-6, 0.75e-6, 1e-6, FIQ_RESET_END,
-            FIQ_RESET_END + 1e-9]
-    time += list(np.arange(3e-6, 38.6e-6, 1e-6))
-    time += list(np.arange(41.1e-6, 41.95e-6, 0.1e-6))
-    for ready in (FIQ_READY, 39.5e-6, 41.5e-6):
+            FIQ_RESET_END + 1e-9, FIQ_CAL_ON, FIQ_CAL_ON + 1e-9,
+            FIQ_CAL_ON + 0.1e-6]
+    time += list(np.arange(3e-6, 31.6e-6, 1e-6))
+    time += list(np.arange(34.1e-6, 34.95e-6, 0.1e-6))
+    for ready in (FIQ_READY, 32.5e-6, 34.5e-6):
         time += [ready - 5e-9, ready]
 
-    for first, last in ((38.9037e-6, FIQ_STEP), (41.9213e-6, end)):
+    for first, last in ((31.9037e-6, FIQ_STEP), (34.9213e-6, end)):
         now, step = first, 0
         while now < last:
             time.append(now)
@@ -501,15 +507,17 @@ def function_iq_text(ready_at=FIQ_READY, end=FIQ_END):
         applied = np.where(time >= FIQ_STEP + FIQ_PIN_DELAY,
                            FIQ_WORDS[(7, channel)], FIQ_WORDS[(0, channel)])
         words   = np.where(done, applied, FIQ_SEARCHING[channel])
-        names   = [f"v(sgn_{channel})"] + [f"v(mag{bit}_{channel})"
-                                           for bit in reversed(range(6))]
+        names   = [f"sgn_{channel}"] + [f"mag{bit}_{channel}"
+                                      for bit in reversed(range(6))]
         pins   += list(zip(names, fiq_word_levels(words)))
 
     supply = FIQ_SUPPLY * np.minimum(time / 1e-6, 1.0)
     reset  = np.where(time > FIQ_RESET_END, FIQ_SUPPLY, 0.0)
+    cal    = np.where(time > FIQ_CAL_ON, FIQ_SUPPLY, 0.0)
     columns = [(name, vectors[name]) for name in
                ("vout_i", "vout_q", "vin_i", "vin_q")]
-    columns += [("ready", ready), ("reset", reset), ("supply", supply)] + pins
+    columns += [("supply", supply), ("rst_a", reset), ("cal_a", cal)]
+    columns += pins + [("ready", ready)]
     return wrdata_text("time", time, columns, digits=FIQ_DIGITS)
 
 
@@ -517,9 +525,9 @@ def write_function_iq(folder):
     write(folder, "function_iq.dat", function_iq_text())
     write(folder, "function_iq_never_ready.dat", function_iq_text(None))
     write(folder, "function_iq_ready_at_reset.dat", function_iq_text(0.0))
-    write(folder, "function_iq_ready_in_tone.dat", function_iq_text(39.5e-6))
-    write(folder, "function_iq_ready_late.dat", function_iq_text(41.5e-6))
-    write(folder, "function_iq_short.dat", function_iq_text(end=43e-6))
+    write(folder, "function_iq_ready_in_tone.dat", function_iq_text(32.5e-6))
+    write(folder, "function_iq_ready_late.dat", function_iq_text(34.5e-6))
+    write(folder, "function_iq_short.dat", function_iq_text(end=36e-6))
 
 
 def trim_residual_mv(corner, sample, code, channel):
@@ -564,6 +572,70 @@ def write_trim_run(folder):
 def write_trim(folder):
     write_dcoc(folder)
     write_function_iq(folder)
+    write(folder, "README.txt", GENERATED)
+
+
+# ------------------------------------------------------------------------------
+# Co-simulated runs
+# ------------------------------------------------------------------------------
+
+COSIM_PERIOD  = 31.25e-9
+COSIM_CLOCKS  = 12
+COSIM_INPUTS  = ("rst_a", "cal_a", "recal_a", "gain3_a", "gain2_a",
+                 "gain1_a", "gain0_a", "cmp_i", "cmp_q")
+COSIM_PINS    = (("degen", "load3", "load2", "load1", "load0")
+                 + tuple(f"{stem}_{channel}" for channel in "iq" for stem in
+                         ("sgn", "mag5", "mag4", "mag3", "mag2", "mag1",
+                          "mag0"))
+                 + ("half", "sense", "strobe", "ready"))
+COSIM_REVERSAL = "Error: time reversal (2078125->2078000) in Icarus Shim VPI!"
+
+
+def cosim_log(reversals, extra=()):
+    lines  = list(NGSPICE_HEAD) + ["Initial Transient Solution", ""]
+    lines += [COSIM_REVERSAL] * reversals
+    lines += list(extra) + ["No. of Data Rows : 4512"]
+    return "\n".join(lines) + "\n"
+
+
+def cosim_record(high=None, cmp_edge=None, ramp=False, reset_at=None):
+    """Clocks under reset with every pin low, or one of the faults.
+
+    high is (pin, clock) of a pin left high for that clock, cmp_edge the
+    clock whose reading cmp_i crosses, ramp a supply still rising over the
+    first clocks and reset_at the time reset is released.
+    """
+    time   = np.round(np.arange(0, COSIM_CLOCKS * COSIM_PERIOD, 0.5e-9), 13)
+    supply = FIQ_SUPPLY * (np.minimum(time / (4 * COSIM_PERIOD), 1.0)
+                           if ramp else np.ones(len(time)))
+    columns = {name: np.zeros(len(time)) for name in COSIM_INPUTS + COSIM_PINS}
+    if reset_at is not None:
+        columns["rst_a"] = np.where(time > reset_at, FIQ_SUPPLY, 0.0)
+    if cmp_edge is not None:
+        edge = (cmp_edge + 0.5) * COSIM_PERIOD - 1e-9
+        columns["cmp_i"] = np.where(time >= edge, FIQ_SUPPLY, 0.0)
+    if high is not None:
+        pin, clock = high
+        start = (clock + 0.5) * COSIM_PERIOD + 3e-9
+        columns[pin] = np.where((time >= start)
+                                & (time < start + COSIM_PERIOD), FIQ_SUPPLY,
+                                0.0)
+    vectors = [("supply", supply)] + [(name, columns[name]) for name in
+                                      COSIM_INPUTS + COSIM_PINS]
+    return wrdata_text("time", time, vectors, digits=6)
+
+
+def write_cosim(folder):
+    write(folder, "log_clean.txt", cosim_log(0))
+    write(folder, "log_reversals.txt", cosim_log(3))
+    write(folder, "log_other_error.txt", cosim_log(
+        2, ["Error: no such vector ready"]))
+    write(folder, "record_reset.dat", cosim_record())
+    write(folder, "record_pin_high.dat", cosim_record(high=("strobe", 6)))
+    write(folder, "record_cmp_at_edge.dat", cosim_record(cmp_edge=5))
+    write(folder, "record_ramp.dat", cosim_record(ramp=True))
+    write(folder, "record_early_reset.dat", cosim_record(
+        ramp=True, reset_at=1.2 * COSIM_PERIOD))
     write(folder, "README.txt", GENERATED)
 
 
@@ -686,6 +758,7 @@ def write_all(folder):
     write_pair(folder)
     write_pair_bad(folder)
     write_trim(os.path.join(folder, "trim"))
+    write_cosim(os.path.join(folder, "cosim"))
 
 
 def write_runs(folder):
