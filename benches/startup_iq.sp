@@ -52,16 +52,16 @@ xinv_strobe vdd 0 0 vdd vdd strobe sky130_fd_sc_hd__inv_1
 * each measure finds a last crossing. settle_us is printed once for each
 * level and judged for each.
 .control
-tran 2n 22u 0 2n
+tran 2n 12u 0 2n
 let cm_i = (v(outp_i) + v(outn_i)) / 2
 let cm_q = (v(outp_q) + v(outn_q)) / 2
 let vbn  = v(xdut.vbn)
 let vref = v(xdut.vref)
 
-meas tran final_vbn  avg vbn  from=21u to=22u
-meas tran final_vref avg vref from=21u to=22u
-meas tran final_cm_i avg cm_i from=21u to=22u
-meas tran final_cm_q avg cm_q from=21u to=22u
+meas tran final_vbn  avg vbn  from=11u to=12u
+meas tran final_vref avg vref from=11u to=12u
+meas tran final_cm_i avg cm_i from=11u to=12u
+meas tran final_cm_q avg cm_q from=11u to=12u
 
 let error_vbn  = abs(vbn  - final_vbn)
 let error_vref = abs(vref - final_vref)

@@ -42,8 +42,10 @@ OUTPUTS = (("degen", "load3", "load2", "load1", "load0")
 # When ngspice rejects a step after a digital event it backs up behind the
 # time that Icarus has reached, and the shim prints this and goes on. It is
 # counted, and the replay shows whether the controller's activity changed.
-TIME_REVERSAL = re.compile(r"^\s*Error: time reversal \((\d+)->(\d+)\) "
-                           r"in Icarus Shim VPI!\s*$")
+NUMBER        = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+TIME_REVERSAL = re.compile(rf"^\s*Error: time reversal "
+                           rf"\(({NUMBER})->({NUMBER})\) "
+                           rf"in Icarus Shim VPI!\s*$")
 
 FAILURE = re.compile(r"^\s*error\b|simulation\(s\) aborted|no such vector|"
                      r"can't find|cosim.*fail|unable to open|"

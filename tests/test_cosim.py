@@ -42,7 +42,7 @@ def test_any_other_error_fails_beside_reversals():
 
 @pytest.mark.parametrize("line", [
     "Error: time reversal in Icarus Shim VPI!",
-    "Error: time reversal (2078125->2078000) in Icarus Shim VPI! extra",
+    "Error: time reversal (1.9e-06->1.8e-06) in Icarus Shim VPI! extra",
     "Error: time reversal (a->b) in Icarus Shim VPI!"])
 def test_a_line_that_only_resembles_a_reversal_fails(line):
     with pytest.raises(BenchError, match="time reversal"):

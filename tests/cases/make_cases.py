@@ -588,7 +588,8 @@ COSIM_PINS    = (("degen", "load3", "load2", "load1", "load0")
                          ("sgn", "mag5", "mag4", "mag3", "mag2", "mag1",
                           "mag0"))
                  + ("half", "sense", "strobe", "ready"))
-COSIM_REVERSAL = "Error: time reversal (2078125->2078000) in Icarus Shim VPI!"
+COSIM_REVERSAL = ("Error: time reversal (1.921874e-06->1.920422212e-06) in "
+                  "Icarus Shim VPI!")
 
 
 def cosim_log(reversals, extra=()):
