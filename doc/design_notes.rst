@@ -495,3 +495,22 @@ took them for a run. The bench now copies the compiled controller into its
 own run folder under a name without capitals and names it there, it treats
 both messages as failures, and it refuses a record in which ready is still
 high when reset ends.
+
+5.10 Time reversals in the co-simulation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 32 MHz the first one-code recalibration on the schematic pair at tt
+calibrated normally and still failed: ngspice rejected a time step after a
+digital event and backed up behind the time that Icarus had already
+reached, and the ivlng shim printed `Error: time reversal (A->B) in Icarus
+Shim VPI!` four times and went on, which the bench's failure pattern took
+for an error. The shim cannot roll Icarus back, so the line alone cannot
+tell a harmless backup from an upset controller. The co-simulated benches
+now count these lines and print the count as time_reversals, fail on any
+other error line, and replay the controller in Icarus alone on the run's
+own record: reset, cal, recal, gain and both comparators' decisions are
+read at each rising edge of the 32 MHz clock, a bridge delay before it,
+and the replay's pins after each edge must equal the pins of the analog
+record at every clock once the supply is up. An input that changes within
+1 ns of its reading fails the run, since the replay could not know which
+level the controller saw.

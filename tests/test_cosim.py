@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 import make_cases as cases
-from bodpga import cosim, recal
+from bodpga import cosim, dcoc, recal
 from bodpga.model_bench import BenchError
 from bodpga.waveform import read_table
 
@@ -178,3 +178,23 @@ def test_requests_fall_on_falling_edges_and_leave_two_us():
                                                             / period))
         assert start - request_at >= 2e-6
         assert end > start
+
+
+def test_recalibration_figures_in_the_order_printed():
+    with open(os.path.join(cases.HERE, "trim", "dcoc_log.txt")) as handle:
+        _, words = dcoc.parse(handle.read())
+    times   = {7: 1.95e-6, 0: 1.90e-6}
+    results = {(7, "i"): {"residual_mv": 1.9,  "word": 23},
+               (7, "q"): {"residual_mv": -0.4, "word": -15},
+               (0, "i"): {"residual_mv": 0.3,  "word": 7},
+               (0, "q"): {"residual_mv": -0.8, "word": -5}}
+    pairs = recal.figures(times, results, words, 4, 192)
+    names = [name for name, _ in pairs]
+    assert names[:10] == (["recal_us"] * 2 + ["residual_mv"] * 4
+                          + ["residual_steps"] * 4)
+    assert [value for _, value in pairs[:2]] == pytest.approx([1.95, 1.90])
+    assert [value for _, value in pairs[6:10]] == pytest.approx(
+        [1.9 / (1.05 * 3.70), -0.4 / (1.05 * 3.60), 0.3 / (1.05 * 1.55),
+         -0.8 / (1.05 * 1.55)], rel=1e-5)
+    assert ("word_difference", 1) in pairs
+    assert pairs[-2:] == [("time_reversals", 4), ("replayed_clocks", 192)]
