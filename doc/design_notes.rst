@@ -514,3 +514,21 @@ and the replay's pins after each edge must equal the pins of the analog
 record at every clock once the supply is up. An input that changes within
 1 ns of its reading fails the run, since the replay could not know which
 level the controller saw.
+
+The same run on three mismatch samples of the schematic pair at tt printed
+5 to 7 reversals a sample, and every replay matched its record at all 192
+clocks; the nominal function run at tt printed 31 on the schematic and 43
+on the extracted leaves, with 1155 clocks matched.
+
+5.11 Residual in steps with a comparator offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On those three samples the recalibrated words equalled the trim search's in
+all twelve cases, yet two residuals at code 0 came to -0.63 and 0.62 of a
+step. The step there is only 1.42 to 1.50 mV, and the samples' comparator
+offsets reach 0.71 mV at the output, about half a step on top of the
+rounding's half step; the trim search on its operating points left the same
+-0.98 mV (-0.68 step) for sample 1, I. The residual-in-steps rows are
+judged on the nominal pair at each corner, where the comparator has no
+offset; with mismatch, code 0 needs the residual in mV, which stays within
+2 mV.
