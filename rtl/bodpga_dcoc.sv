@@ -264,6 +264,7 @@ module bodpga_dcoc (
             strobe <= 1'b0;
 
             if (phase == IDLE) begin
+                // cal wins when both requests rise on one edge
                 if (start_cal || start_recal) begin
                     phase         <= SIGN;
                     code          <= start_cal ? 4'd0 : row;
