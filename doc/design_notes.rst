@@ -585,3 +585,39 @@ offset of each sample in its own DAC units, from one operating point at a
 probe word of 16 and one with the stage ahead's 3 mV, and the range row
 takes the sigma of that share over 20 samples at tt, ss_cold, ss_hot and
 ff_cold. The trim search's few samples in CI judge the residual alone.
+
+6.4 Time reversals in the co-simulation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 32 MHz the first one-code recalibration on the schematic pair at tt
+calibrated normally and still failed: ngspice rejected a time step after a
+digital event and backed up behind the time that Icarus had already
+reached, and the ivlng shim printed `Error: time reversal (A->B) in Icarus
+Shim VPI!` four times and went on, which the bench's failure pattern took
+for an error. The shim cannot roll Icarus back, so the line alone cannot
+tell a harmless backup from an upset controller. The co-simulated benches
+now count these lines and print the count as time_reversals, fail on any
+other error line, and replay the controller in Icarus alone on the run's
+own record: reset, cal, recal, gain and both comparators' decisions are
+read at each rising edge of the 32 MHz clock, a bridge delay before it,
+and the replay's pins after each edge must equal the pins of the analog
+record at every clock once the supply is up. An input that changes within
+1 ns of its reading fails the run, since the replay could not know which
+level the controller saw.
+
+The same run on three mismatch samples of the schematic pair at tt printed
+5 to 7 reversals a sample, and every replay matched its record at all 192
+clocks; the nominal function run at tt printed 31 on the schematic and 43
+on the extracted leaves, with 1155 clocks matched.
+
+6.5 Residual in steps with a comparator offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On those three samples the recalibrated words equalled the trim search's in
+all twelve cases, yet two residuals at code 0 came to -0.63 and 0.62 of a
+step. The step there is only 1.42 to 1.50 mV, and the samples' comparator
+offsets reach 0.71 mV at the output, about half a step on top of the
+rounding's half step; the trim search on its operating points left the same
+-0.98 mV (-0.68 step) for sample 1, I. The rows in steps are judged on
+the nominal pair at each corner, where the comparator has no offset. With
+mismatch the residual at code 0 is judged in mV, and it stays within 2 mV.
