@@ -219,14 +219,14 @@ def _search(code):
     return lines
 
 
-def control(offset_i, offset_q):
-    """The whole search as a .control block."""
+def control(offset_i, offset_q, codes=CODES):
+    """The search of the given codes as a .control block."""
     lines = [".control", "set numdgt=10", "option klu"] + _vectors()
     lines += [f"let ofs_i = {offset_i!r}", f"let ofs_q = {offset_q!r}"]
     lines += ["op", "let vdd_level = v(vdd)"]
     lines += _set_input(lambda ch: f"ofs_{ch}")
     lines += _comparator_offsets()
-    for code in CODES:
+    for code in codes:
         lines += _search(code)
     lines += ["echo \"dcoc done\"", ".endc"]
     return "\n".join(lines) + "\n"
@@ -236,19 +236,20 @@ def control(offset_i, offset_q):
 # Run and records
 # ------------------------------------------------------------------------------
 
-def deck_text(header, netlist, offset_i, offset_q):
+def deck_text(header, netlist, offset_i, offset_q, codes=CODES):
     text = assemble(DECK, header, netlist, RANGE_CODE)
     end = text.rstrip().rfind("\n.end")
     if end < 0:
         raise BenchError(f"{DECK} has no .end line")
-    return text[:end + 1] + control(offset_i, offset_q) + ".end\n"
+    return text[:end + 1] + control(offset_i, offset_q, codes) + ".end\n"
 
 
-def run(header, netlist, folder, offset_i=0.0, offset_q=0.0, name="dcoc"):
+def run(header, netlist, folder, offset_i=0.0, offset_q=0.0, name="dcoc",
+        codes=CODES):
     run_folder = os.path.join(folder, name)
     os.makedirs(run_folder, exist_ok=True)
     with open(os.path.join(run_folder, "run.sp"), "w") as handle:
-        handle.write(deck_text(header, netlist, offset_i, offset_q))
+        handle.write(deck_text(header, netlist, offset_i, offset_q, codes))
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     log_path    = os.path.join(run_folder, "run.log")
@@ -269,7 +270,7 @@ def run(header, netlist, folder, offset_i=0.0, offset_q=0.0, name="dcoc"):
     for line in text.splitlines():
         if FAILURE.search(line):
             raise BenchError(f"{name}: {line.strip()} ({log_path})")
-    return parse(text)
+    return parse(text, codes)
 
 
 def _fields(rest):
@@ -293,7 +294,7 @@ def _number(fields, key):
     return value
 
 
-def parse(text):
+def parse(text, codes=CODES):
     """Comparator offsets and words from the log of a search."""
     comparators, words, done = {}, {}, False
     for line in text.splitlines():
@@ -321,7 +322,7 @@ def parse(text):
     for ch in CHANNELS:
         if ch not in comparators:
             raise BenchError(f"no comparator offset for channel {ch}")
-        for code in CODES:
+        for code in codes:
             if (code, ch) not in words:
                 raise BenchError(f"no word for code {code}, channel {ch}")
     return comparators, words

@@ -29,6 +29,9 @@ OFFSET_Q    = -5e-3
 WINDOWS     = ((0, 32e-6, 34e-6),
                (7, 35e-6, 37e-6))
 
+# The trim search of the same case needs only the codes recorded
+CODES       = tuple(code for code, _, _ in WINDOWS)
+
 
 # ------------------------------------------------------------------------------
 # Figures of the transient
@@ -172,7 +175,7 @@ def main():
         results     = transient_figures(table)
         calibration = calibration_time(table, "cal_a", CAL_ON)
         _, words    = dcoc.run(header, netlist, folder, OFFSET_I, OFFSET_Q,
-                               name="search")
+                               name="search", codes=CODES)
         pairs = figures(results, words, calibration, reversals, clocks)
     except (BenchError, DataFileError, measure.MeasurementError, KeyError,
             ValueError, OSError) as problem:

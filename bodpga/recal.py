@@ -19,6 +19,9 @@ SETTLE_S = 0.1e-6            # from ready to the record, the DAC settling
 REQUESTS = ((7, 0.5e-6, 2.6e-6, 3.0e-6),
             (0, 3.5e-6, 5.6e-6, 6.0e-6))
 
+# The trim search of the same case needs only the codes recalibrated
+CODES    = tuple(code for code, _, _, _ in REQUESTS)
+
 
 # ------------------------------------------------------------------------------
 # Figures of the transient
@@ -64,7 +67,7 @@ def main():
         clocks          = cosim.check_replay(table, folder)
         times, results  = transient_figures(table)
         _, words        = dcoc.run(header, netlist, folder, OFFSET_I,
-                                   OFFSET_Q, name="search")
+                                   OFFSET_Q, name="search", codes=CODES)
         pairs = figures(times, results, words, reversals, clocks)
     except (BenchError, DataFileError, measure.MeasurementError, KeyError,
             ValueError, OSError) as problem:

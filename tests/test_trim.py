@@ -92,6 +92,23 @@ def test_log_without_a_comparator_fails():
         dcoc.parse(text)
 
 
+def test_search_of_some_codes():
+    text = "\n".join(line for line in log().splitlines()
+                     if "code=" not in line or "code=0 " in line
+                     or "code=7 " in line)
+    _, words = dcoc.parse(text, codes=(0, 7))
+    assert set(words) == {(code, channel) for code in (0, 7)
+                          for channel in ("i", "q")}
+    with pytest.raises(BenchError, match="no word for code 1, channel i"):
+        dcoc.parse(text)
+
+
+def test_search_deck_holds_only_its_codes():
+    text = dcoc.control(8e-3, -5e-3, codes=(0, 7))
+    assert "* code 0" in text and "* code 7" in text
+    assert "* code 3" not in text
+
+
 def test_empty_log_fails():
     with pytest.raises(BenchError, match="did not finish"):
         dcoc.parse("")
