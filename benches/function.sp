@@ -32,6 +32,7 @@ xdut  vdd 0 inp inn outp outn ibias degen load0 load1 load2 load3
 set wr_singlescale
 set wr_vecnames
 
+option klu
 tran 1n 20u 0 1n
 let vout = v(outp) - v(outn)
 let vin  = v(sig)

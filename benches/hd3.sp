@@ -39,6 +39,7 @@ let amplitude = 0.3 / gain
 alter @vsig[sin] = [ 0 $&amplitude 2meg ]
 
 * The record starts after start-up and holds nine periods.
+option klu
 tran 1n 6u 1.5u 1n
 let vout = v(outp) - v(outn)
 wrdata hd3.dat vout

@@ -28,6 +28,7 @@ xdut  vdd 0 inp inn outp outn ibias degen load0 load1 load2 load3
 * ----------------------------------------------------------------------------
 * The record holds the last 5 us, resampled evenly for the average.
 .control
+option klu
 tran 10n 11u 6u 10n
 let supply_mw = -1e3 * v(vdd) * i(vsup)
 linearize supply_mw

@@ -29,6 +29,7 @@ xdut  vdd 0 inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q
 * ----------------------------------------------------------------------------
 * The record holds the last 5 us, resampled evenly for the average.
 .control
+option klu
 tran 10n 11u 6u 10n
 let supply_mw = -1e3 * v(vdd) * i(vsup)
 linearize supply_mw

@@ -29,6 +29,7 @@ xdut  vdd 0 inp inn outp outn ibias degen load0 load1 load2 load3
 set wr_singlescale
 set wr_vecnames
 
+option klu
 tran 2n 12u 0 2n
 * vref is the target of the loop, for a check of the final level
 let vcm  = (v(outp) + v(outn)) / 2

@@ -52,6 +52,7 @@ xinv_strobe vdd 0 0 vdd vdd strobe sky130_fd_sc_hd__inv_1
 * each measure finds a last crossing. settle_us is printed once for each
 * level and judged for each.
 .control
+option klu
 tran 2n 12u 0 2n
 let cm_i = (v(outp_i) + v(outn_i)) / 2
 let cm_q = (v(outp_q) + v(outn_q)) / 2
