@@ -27,6 +27,7 @@ xdut  vdd 0 inp inn outp outn ibias degen load0 load1 load2 load3
 set wr_singlescale
 set wr_vecnames
 
+option klu
 ac dec 20 100k 1g
 let vout = v(outp) - v(outn)
 let vin  = v(sig)

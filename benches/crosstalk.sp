@@ -37,6 +37,7 @@ xdut  vdd 0 inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q
 set wr_singlescale
 set wr_vecnames
 
+option klu
 ac lin 3 1.98meg 2.02meg
 let vout_i = v(outp_i) - v(outn_i)
 let vout_q = v(outp_q) - v(outn_q)

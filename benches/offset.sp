@@ -33,6 +33,7 @@ let full_scale  = 63
 let stage_ahead = 3m
 let probe_word  = 16
 
+option klu
 op
 let output_offset = v(outp) - v(outn)
 set output_offset_v = $&output_offset

@@ -57,6 +57,7 @@ set wr_vecnames
 alter vprobe_p acmag   = 1
 alter vprobe_n acmag   = 1
 alter vprobe_n acphase = 180
+option klu
 ac dec 20 1k 10g
 let v1 = (v(ax_p) - v(ax_n)) / 2
 let i1 = (i(vprobe_p) - i(vprobe_n)) / 2
