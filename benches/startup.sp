@@ -29,8 +29,10 @@ xdut  vdd 0 inp inn outp outn ibias degen load0 load1 load2 load3
 set wr_singlescale
 set wr_vecnames
 
+* A 10 ns step moved each settling time by under 2 ns against a 2 ns step
+* at ss_cold, against a limit of 10 us.
 option klu
-tran 2n 12u 0 2n
+tran 2n 12u 0 10n
 * vref is the target of the loop, for a check of the final level
 let vcm  = (v(outp) + v(outn)) / 2
 let vref = v(xdut.vref)

@@ -52,8 +52,10 @@ xinv_strobe vdd 0 0 vdd vdd strobe sky130_fd_sc_hd__inv_1
 * each measure finds a last crossing. settle_us is printed once for each
 * level and judged for each.
 .control
+* A 10 ns step moved each settling time by under 2 ns against a 2 ns step
+* at ss_cold, against a limit of 10 us.
 option klu
-tran 2n 12u 0 2n
+tran 2n 12u 0 10n
 let cm_i = (v(outp_i) + v(outn_i)) / 2
 let cm_q = (v(outp_q) + v(outn_q)) / 2
 let vbn  = v(xdut.vbn)
