@@ -19,6 +19,7 @@ GDS        := $(CELLS:%=build/gds/%.gds)
 AT := $(if $(CODE),--at code=$(CODE))
 
 COSIM      := build/dcoc_cosim.vvp
+TIME       := /usr/bin/time
 
 .PHONY: sim test pytest signoff tables setup layout cosim logic flow trim \
         offset-plot crossings sensitivity irr-plot curves picture $(BENCHES)
@@ -43,10 +44,12 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# Each configuration prints its wall and processor time, the simulators included
 signoff: setup layout cosim
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || exit 1; \
+	    $(TIME) -f "== $$config took %e s of wall time, %U s user and %S s system" \
+	        signoff run $$config || exit 1; \
 	done
 
 # Datasheet tables from the last run of the core's configuration

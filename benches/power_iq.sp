@@ -16,8 +16,9 @@ bodpga power_iq bench
 Vsup  vdd  0  dc {vdd} pwl(0 0 {ramp} {vdd})
 xfix  vdd 0 0 0 inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q
 +     ibias degen load0 load1 load2 load3 bodpga_iq_fixture code=7 ramp={ramp}
-* Full-scale trim words of each sign bound the DAC's share, with the
-* clock stopped and sense open.
+* Every DAC unit draws its current at any word, into sum or dump, so the
+* full-scale words of each sign only choose where it flows. The clock is
+* stopped and sense open, as after a calibration.
 xdut  vdd 0 inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q
 +     ibias degen load0 load1 load2 load3
 +     vdd vdd vdd vdd vdd vdd vdd 0 vdd vdd vdd vdd vdd vdd 0 0 0 cmp_i cmp_q bodpga_iq
