@@ -86,7 +86,7 @@ mag3    input      0 or vdd, static                trim magnitude, 8 units
 mag4    input      0 or vdd, static                trim magnitude, 16 units
 mag5    input      0 or vdd, static                trim magnitude, 32 units
 sense   input      0 or vdd                        comparator taps closed
-strobe  input      0 or vdd, 16 MHz clock period   comparator decision
+strobe  input      0 or vdd, one clock at 32 MHz   comparator decision
 cmp     output     0 or vdd                        last decision, outp > outn
 ======  =========  ==============================  ==========================
 
@@ -111,7 +111,7 @@ Code  Nominal (dB)  degen  load3..load0  Gain at tt (dB)  Model at tt (dB)  Wors
 ====  ============  =====  ============  ===============  ================  ================  =======
 7     20.0          0      0000          20.10            20.10             +0.268            ff_cold
 6     17.5          0      0001          17.52            17.52             -0.215            ss_hot
-5     15.0          0      0011          14.96            14.96             -0.201            ss_hot
+5     15.0          0      0011          14.96            14.96             -0.200            ss_hot
 4     12.5          0      0111          12.39            12.39             -0.214            ss_hot
 3     10.0          1      0000          10.08            10.09             +0.211            ff_cold
 2     7.5           1      0001          7.51             7.51              -0.172            ss_hot
@@ -142,29 +142,30 @@ loads that the row names.
 
 The table comes from the same run as section 3.
 
-==================================================================  ==================  ========  ========  =========================  ================  =======
-Row                                                                 Limit               At tt     Worst     Where                      Source            Kind
-==================================================================  ==================  ========  ========  =========================  ================  =======
-Gain at 2 MHz against its nominal step, every code                  -1 to 1 dB          -0.1147   0.268     ff_cold code=7             extracted blocks  binding
-Gain at 2 MHz against its nominal step, every code, mismatch        -1 to 1 dB          -0.1987   -0.1987   tt code=0 sample 6         extracted blocks  binding
--3 dB bandwidth, 20 dB code, 2 pF per output                        at least 8 MHz      14.2      12.37     ss_hot                     extracted blocks  binding
-Input-referred noise at 2 MHz, 20 dB code, source excluded          at most 40 nV/rtHz  26.18     30.18     ss_hot                     extracted blocks  binding
-HD3 at 0.6 Vpp differential output and 2 MHz                        at most -40 dBc     -50.33    -45.78    ss_hot code=0              extracted blocks  binding
-Phase margin of each gm-boost loop                                  at least 45 deg     74.58     72.31     ff_cold cload=0.7p code=4  extracted blocks  binding
-Phase margin of the common-mode loop                                at least 45 deg     60.51     59.41     ff_cold cload=2p code=0    extracted blocks  binding
-Supply power at 1.8 V, 27 C, 20 dB code, bias and divider included  at most 1.5 mW      1.087     1.087     tt                         extracted blocks  binding
-Whole PGA from power-up, 2 MHz tone, gain against its step          -1 to 1 dB          -0.1252   -0.1252   tt code=0                  extracted blocks  binding
-Whole PGA from power-up, 2 MHz tone, gain against its step          -1 to 1 dB          -0.1252   0.2673    ff_cold code=7             extracted blocks  binding
-Output common mode settled within 20 mV after the supply ramp       at most 10 us       0.2564    0.3992    ss_hot                     extracted blocks  binding
-Model gain against transistor gain at 2 MHz, every code             -0.3 to 0.3 dB      0.003974  0.005973  ss_cold                    model             binding
--3 dB bandwidth, 20 dB code, 2 pF per output                        at least 12 MHz     14.2      12.37     ss_hot                     extracted blocks  stretch
-Input offset from mismatch, before offset cancellation              at most 5 mV        3.657     3.657     tt, sigma of 20 samples    extracted blocks  stretch
-Model gain at 2 MHz against its nominal step, every code            -1 to 1 dB          -0.1164   0.2665    ff_cold                    model             binding
-Model -3 dB bandwidth, 20 dB code, 2 pF per output                  at least 8 MHz      14.12     12.33     ss_hot                     model             binding
-Model input-referred noise at 2 MHz, 20 dB code                     at most 40 nV/rtHz  26.19     30.19     ss_hot                     model             binding
-Gain at 2 MHz of the 0 dB extension code against 0 dB               -1 to 1 dB          -0.1438   -0.1597   ff_hot code=-1             extracted blocks  stretch
-HD3 of the 0 dB extension code at 0.6 Vpp differential output       at most -40 dBc     -41.3     -36.8     ss_cold code=-1            extracted blocks  stretch
-==================================================================  ==================  ========  ========  =========================  ================  =======
+============================================================================================  ==================  ========  ========  ============================  ================  =======
+Row                                                                                           Limit               At tt     Worst     Where                         Source            Kind
+============================================================================================  ==================  ========  ========  ============================  ================  =======
+Gain at 2 MHz against its nominal step, every code                                            -1 to 1 dB          -0.1146   0.268     ff_cold code=7                extracted blocks  binding
+Gain at 2 MHz against its nominal step, every code, mismatch                                  -1 to 1 dB          -0.2063   -0.2063   tt code=0 sample 6            extracted blocks  binding
+-3 dB bandwidth, 20 dB code, 2 pF per output                                                  at least 8 MHz      14.2      12.37     ss_hot                        extracted blocks  binding
+Input-referred noise at 2 MHz, 20 dB code, source excluded                                    at most 40 nV/rtHz  26.18     30.18     ss_hot                        extracted blocks  binding
+HD3 at 0.6 Vpp differential output and 2 MHz                                                  at most -40 dBc     -50.58    -46.02    ss_hot code=0                 extracted blocks  binding
+Phase margin of each gm-boost loop                                                            at least 45 deg     74.6      72.33     ff_cold cload=0.7p code=4     extracted blocks  binding
+Phase margin of the common-mode loop                                                          at least 45 deg     60.63     59.5      ff_cold cload=2p code=0       extracted blocks  binding
+Supply power at 1.8 V, 27 C, 20 dB code, bias and divider included                            at most 1.5 mW      1.178     1.178     tt                            extracted blocks  binding
+Whole PGA from power-up, 2 MHz tone, gain against its step                                    -1 to 1 dB          -0.125    -0.125    tt code=0                     extracted blocks  binding
+Whole PGA from power-up, 2 MHz tone, gain against its step                                    -1 to 1 dB          -0.125    0.2673    ff_cold code=7                extracted blocks  binding
+Output common mode settled within 20 mV after the supply ramp                                 at most 10 us       0.1056    0.2117    ss_cold                       extracted blocks  binding
+Model gain against transistor gain at 2 MHz, every code                                       -0.3 to 0.3 dB      0.003918  0.005917  ss_cold                       model             binding
+-3 dB bandwidth, 20 dB code, 2 pF per output                                                  at least 12 MHz     14.2      12.37     ss_hot                        extracted blocks  stretch
+Input offset from mismatch, before offset cancellation                                        at most 5 mV        3.676     3.676     tt, sigma of 20 samples       extracted blocks  stretch
+Model gain at 2 MHz against its nominal step, every code                                      -1 to 1 dB          -0.1164   0.2665    ff_cold                       model             binding
+Model -3 dB bandwidth, 20 dB code, 2 pF per output                                            at least 8 MHz      14.12     12.33     ss_hot                        model             binding
+Model input-referred noise at 2 MHz, 20 dB code                                               at most 40 nV/rtHz  26.19     30.19     ss_hot                        model             binding
+Gain at 2 MHz of the 0 dB extension code against 0 dB                                         -1 to 1 dB          -0.1437   -0.1596   ff_hot code=-1                extracted blocks  stretch
+HD3 of the 0 dB extension code at 0.6 Vpp differential output                                 at most -40 dBc     -41.58    -37.19    ss_cold code=-1               extracted blocks  stretch
+Untrimmed offset at the 20 dB code as a share of the full scale left after 3 mV at the input  at most 0.25        0.1923    0.2098    ff_cold, sigma of 20 samples  extracted blocks  binding
+============================================================================================  ==================  ========  ========  ============================  ================  =======
 
 Every binding row is met. The first function row runs at tt alone and the
 second at every corner, both from power-up over 20 us with the blocks as
@@ -272,18 +273,18 @@ Parameter           tt      ss_cold  ss_hot  ff_cold  ff_hot
 Gm, degen 0 (mS)    0.5319  0.4848   0.4565  0.6329   0.5917
 Gm, degen 1 (mS)    0.1680  0.1527   0.1451  0.1989   0.1884
 f_A, degen 0 (MHz)  141     165      124     169      126
-f_A, degen 1 (MHz)  648     807      690     586      451
+f_A, degen 1 (MHz)  641     798      682     581      448
 N                   3.9729  3.9686   3.9682  3.9760   3.9751
 RL,eff 0000 (kOhm)  4.833   5.269    5.434   4.126    4.331
 RL,eff 0001 (kOhm)  3.577   3.925    4.066   3.039    3.197
 RL,eff 0011 (kOhm)  2.657   2.931    3.045   2.250    2.370
 RL,eff 0111 (kOhm)  1.974   2.186    2.276   1.667    1.758
 RL,eff 1111 (kOhm)  1.474   1.637    1.707   1.243    1.311
-C_out 0000 (pF)     2.309   2.339    2.351   2.260    2.274
-C_out 0001 (pF)     2.257   2.286    2.298   2.210    2.223
+C_out 0000 (pF)     2.309   2.339    2.351   2.261    2.274
+C_out 0001 (pF)     2.257   2.286    2.298   2.210    2.224
 C_out 0011 (pF)     2.218   2.246    2.258   2.172    2.185
-C_out 0111 (pF)     2.166   2.193    2.204   2.121    2.135
-C_out 1111 (pF)     2.218   2.234    2.240   2.195    2.201
+C_out 0111 (pF)     2.166   2.193    2.205   2.122    2.135
+C_out 1111 (pF)     2.218   2.234    2.241   2.196    2.201
 ==================  ======  =======  ======  =======  ======
 
 Gm and RL,eff move by about 15% over the corners in opposite directions,
@@ -301,11 +302,11 @@ run. The table gives the worst gain difference over the eight codes.
 =======  =====================  ======================  ============================  ======================  ============================
 Corner   Worst gain delta (dB)  Bandwidth, model (MHz)  Bandwidth, transistors (MHz)  Noise, model (nV/rtHz)  Noise, transistors (nV/rtHz)
 =======  =====================  ======================  ============================  ======================  ============================
-tt       +0.0040                14.12                   14.20                         26.19                   26.18
-ss_cold  +0.0060                12.84                   12.87                         26.69                   26.69
+tt       +0.0039                14.12                   14.20                         26.19                   26.18
+ss_cold  +0.0059                12.84                   12.87                         26.69                   26.69
 ss_hot   +0.0053                12.33                   12.37                         30.19                   30.18
 ff_cold  +0.0026                16.89                   17.02                         22.49                   22.48
-ff_hot   +0.0031                15.90                   16.03                         25.39                   25.39
+ff_hot   +0.0030                15.90                   16.03                         25.39                   25.39
 =======  =====================  ======================  ============================  ======================  ============================
 
 The gains agree within 0.01 dB because Gm N and Z_out are the Norton
@@ -330,7 +331,7 @@ Block          tt     ss_cold  ss_hot  ff_cold  ff_hot
 bodpga_bias    0.01   0.01     0.01    0.00     0.01
 bodpga_cmfb    0.63   0.58     0.75    0.51     0.66
 bodpga_cmp     0.00   0.00     0.00    0.00     0.01
-bodpga_dac     0.00   0.00     0.00    0.00     0.00
+bodpga_dac     0.01   0.01     0.01    0.01     0.01
 bodpga_input   15.11  14.03    18.19   11.99    15.82
 bodpga_matrix  0.01   0.01     0.01    0.01     0.01
 bodpga_output  21.37  22.70    24.08   19.02    19.85
@@ -355,10 +356,10 @@ Block          Area (um2)  DRC    LVS    Row, block extracted        Worst figur
 bodpga_input   1935.5      clean  match  gain error                  -0.183 dB, ff_hot, code 4
 bodpga_output  2499.6      clean  match  gain error                  -0.182 dB, ff_hot, code 4
 bodpga_matrix  2715.8      clean  match  gain error                  -0.185 dB, ff_hot, code 4
-bodpga_cmfb    2543.9      clean  match  common-mode phase margin    60.0 deg, tt, 2 pF, code 0
+bodpga_cmfb    2543.9      clean  match  common-mode phase margin    60.4 deg, tt, 2 pF, code 0
 bodpga_bias    1859.6      clean  match  function from power-up      -0.134 dB, ff_hot, code 0
-bodpga_dac     2920.4      clean  match  trim step                   0.795 uA, ff_cold
-bodpga_cmp     1137.4      clean  match  comparator offset, sigma    0.616 mV, tt, 20 samples
+bodpga_dac     6964.0      clean  match  trim step                   0.795 uA, ff_cold
+bodpga_cmp     1137.4      clean  match  comparator offset, sigma    0.629 mV, ss_hot, 20 samples
 =============  ==========  =====  =====  ==========================  ==========================
 
 The top level is not drawn, and neither is the controller's placed and
@@ -378,7 +379,8 @@ channels, each the input stage, second stage, load matrix and common-mode
 loop of the core, and one bias block whose vbp, vbn and vref drive gates
 only. Both channels take the same gain pins, so a code sets both gains.
 Each channel carries its own trim DAC and comparator, and the pair cancels
-its DC offset as section 9 describes. The pair is not drawn as one macro.
+its DC offset as section 9 describes. The pair is not yet drawn as one
+macro.
 
 The gain difference between the channels sets the image rejection that the
 pair leaves to the receiver. Each outer segment of RS is 4 x 4 units and
@@ -420,7 +422,7 @@ mag0_q  input      0 or vdd, static                Q trim magnitude, 1 unit
 mag5_q  input      0 or vdd, static                Q trim magnitude, 32 units
 half    input      0 or vdd                        half trim unit, both
 sense   input      0 or vdd                        comparator taps, both
-strobe  input      0 or vdd, 16 MHz clock period   comparator decision, both
+strobe  input      0 or vdd, one clock at 32 MHz   comparator decision, both
 cmp_i   output     0 or vdd                        I decision, outp > outn
 cmp_q   output     0 or vdd                        Q decision, outp > outn
 ======  =========  ==============================  ==========================
@@ -428,26 +430,28 @@ cmp_q   output     0 or vdd                        Q decision, outp > outn
 8.3 Characteristics
 ~~~~~~~~~~~~~~~~~~~
 
-The pair's rows are the project's own, since the specification gives no
-figures for the pair. The table comes from one run of `signoff run
+The two rows of the calibrated function from power-up are locked limits
+of the pair. Its other rows are the project's own, since the specification
+gives no figures for the pair. The table comes from one run of `signoff run
 signoff/bodpga_iq.toml` at the five corners of section 4, with all seven
 leaves of both channels extracted (capacitance only) and the mismatch rows
-at 20 samples of fixed seeds. Each row names the corners where it is judged.
+at fixed seeds. Each row names the corners where it is judged. Section 9
+gives the rows of the offset cancellation.
 
-==========================================================  =================  =========  =================  ==============
-Row                                                         Limit              Worst      Where              Corners
-==========================================================  =================  =========  =================  ==============
-Image rejection at 2 MHz, same input on both, every code    at least 35 dB     36.76      ss_cold, code 3    tt, ss_cold
-Sigma of the gain difference at 2 MHz, 20 dB code           at most 0.08 dB    0.0738     ss_cold            tt, ss_cold
-Crosstalk from I to Q at 2 MHz, 20 dB code                  at most -50 dB     -144.2     ss_hot             all five
-Crosstalk from I to Q at 2 MHz, 20 dB code, mismatch        at most -50 dB     -98.6      tt, sample 14      tt
-Supply power at 1.8 V, 27 C, 20 dB code, bias included      at most 3.0 mW     2.287      tt                 tt
-Both channels calibrated from power-up, gain against step   -1 to 1 dB         -0.133     tt, code 0         tt
-Both channels calibrated, output offset left                -10 to 10 mV       -0.99      tt, Q, code 7      tt
-Both channels calibrated, words against the trim search     at most 1 step     0          tt                 tt
-Calibration of the nine codes at 16 MHz                     at most 50 us      33.78      tt                 tt
-Image rejection at 2 MHz, stretch                           at least 40 dB     36.76      ss_cold, code 3    tt, ss_cold
-==========================================================  =================  =========  =================  ==============
+==================================================================  ===============  ======  ===================================  ===========
+Row                                                                 Limit            Worst   Where                                Corners
+==================================================================  ===============  ======  ===================================  ===========
+Image rejection at 2 MHz, same input on both, every code            at least 35 dB   41.35   ss_cold code 6 sample 15             tt, ss_cold
+Image rejection at 2 MHz without mismatch, every code               at least 35 dB   120.0   every corner and code                all five
+Image rejection at 2 MHz, same input on both, every code (stretch)  at least 40 dB   41.35   ss_cold code 6 sample 15             tt, ss_cold
+Sigma of the gain difference at 2 MHz, 20 dB code                   at most 0.08 dB  0.0639  ss_cold code 7, sigma of 20 samples  tt, ss_cold
+Crosstalk from I to Q at 2 MHz, 20 dB code                          at most -50 dB   -156.2  ss_hot                               all five
+Crosstalk from I to Q at 2 MHz, 20 dB code, mismatch                at most -50 dB   -103.4  tt sample 2                          tt
+Supply power at 1.8 V, 27 C, 20 dB code, shared bias                at most 3 mW     2.299   tt                                   tt
+Start-up, supply ramp to bias and output common mode settled        at most 10 us    1.241   ss_hot                               all five
+Calibrated from power-up, tones at codes 0 and 7, gain error        within 1 dB      -0.132  tt                                   tt
+Calibrated from power-up, tones at codes 0 and 7, gain error        within 1 dB      -0.361  ss_hot                               all five
+==================================================================  ===============  ======  ===================================  ===========
 
 Image rejection comes from the gain ratio g and the phase difference phi of
 the two channels at 2 MHz, with the same source on both inputs.
@@ -463,14 +467,18 @@ no common mode, so the row at every corner reads far below any real
 coupling, and the row with mismatch gives the figure. Coupling through a
 drawn pair and its substrate is not included. The pair's power is that of
 two channels and one bias block with both trim words at full scale, sense
-open and the clock stopped, against 1.087 mW for the core with its own bias
-at word zero.
+open and the clock stopped, against 1.178 mW for the core with its own
+bias. Every DAC unit draws its current at any word, so the words change
+where the current flows and not how much.
 
-Every row but the stretch row is met. At codes 0 to 3 the middle segment of
-RS adds to the gain difference, whose sigma there is about 0.10 dB at
-ss_cold against 0.074 dB at the 20 dB code, and two of the 20 samples fall
-below 40 dB. The function rows at every corner belong to `make trim`
-(section 9.7).
+Every row is met, the stretch row included. In this run the worst sample
+gives 41.35 dB at ss_cold, code 6, sample 15, against 36.8 dB before the
+second cut of the DAC. A
+sample's mismatch draws follow the netlist's devices, so the new netlist
+drew new samples, and the run does not separate that from any change the
+DAC made. The row without mismatch judges what differs between the channels
+by design, such as a crossed pin, and reads its ceiling of 120 dB when
+nothing does.
 
 8.4 Image rejection against code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -481,14 +489,14 @@ same run, as `make irr-plot` prints it.
 ====  ============  =================
 Code  At tt (dB)    At ss_cold (dB)
 ====  ============  =================
-0     37.95         38.06
-1     37.69         37.68
-2     37.63         37.08
-3     37.44         36.76
-4     42.12         40.31
-5     41.58         39.53
-6     42.26         40.32
-7     42.10         40.19
+0     44.82         43.81
+1     44.60         44.22
+2     43.95         43.36
+3     44.00         43.40
+4     43.29         41.97
+5     43.52         42.21
+6     42.48         41.35
+7     43.22         42.43
 ====  ============  =================
 
 The plot shows every sample. It is drawn by `make irr-plot`
@@ -508,8 +516,14 @@ at the 20 dB code would be 146 mV off, too much for a DC-coupled ADC. At power-u
 controller rtl/bodpga_dcoc.sv calibrates every code of both channels
 through the comparator on each channel's outputs and the trim DAC in each
 channel's output branch. It keeps one word per code and channel, and after
-calibration it applies the word of the code on its gain input on the next
-clock, so an AGC step needs no new calibration.
+calibration it applies the code on its gain input and that code's word on
+the same clock edge, so an AGC step needs no new calibration. Between
+packets a request on recal recalibrates the code in use alone, so a
+receiver can trim drift in under 2 us.
+
+The pair needs its bias and common mode settled before the first decision.
+cal may rise 10 us after the end of the supply ramp, the limit of the
+pair's start-up row, and the calibrating run of the pair raises it there.
 
 The DAC sinks its current at d_p or d_n, the sources of the cascodes Mc.
 That node is low impedance, so the DAC's capacitance stays off the outputs
@@ -596,27 +610,48 @@ half a step.
 ~~~~~~~~~~~~
 
 bodpga_dac has a sign and six binary magnitude bits of 0.75 uA, mirrored
-from vbn by units of W/L 2.85/5.5. Each unit has its own switch, so the
-groups are exact counts of units, and the sign steers the sum to d_p or
-d_n. The half unit is two units in series, half the current. The range
-covers 4 sigma of the input offset at the largest Gm N, at ff_cold, and 3
-mV at the input from the stage ahead. The table gives `signoff run
+from vbn by units of W/L 2.85/5.5. Each unit has its own pair of switches,
+one to the sum node and one to a dump node, so the groups are exact counts
+of units and every unit draws its current at any word. The dump node is
+held within 0.1 V of d_p and d_n by an nMOS follower, so a unit keeps the
+same drain voltage whichever way it is steered and the charge on vbn does
+not follow the word. Each pin drives its pair of gates from a NAND latch
+whose outputs fall slowly and only once the other output is high, so a
+switch opens only after its partner has closed. The sign steers the sum to
+d_p or d_n. The half unit is two units in series, half the current. The
+range covers 4 sigma of the input offset at the largest Gm N, at ff_cold,
+and 3 mV at the input from the stage ahead. The table gives `signoff run
 signoff/bodpga_dac.toml` with the DAC extracted.
 
-=======  =========  ===============  ==============  =========  =========================  ========================
-Corner   Step (uA)  Full scale (uA)  Half unit (uA)  Leak (nA)  Loss, d_p 0.1 V lower (%)  d_p / d_n at word 0 (fF)
-=======  =========  ===============  ==============  =========  =========================  ========================
-tt       0.745      46.88            0.355           0.026      1.18                       4.30 / 71.1
-ss_cold  0.753      47.41            0.365           0.017      2.08                       4.59 / 74.2
-ss_hot   0.706      44.44            0.334           0.126      1.41                       4.65 / 74.5
-ff_cold  0.795      50.03            0.384           0.020      1.15                       3.92 / 67.3
-ff_hot   0.739      46.53            0.349           0.273      0.84                       3.98 / 67.5
-=======  =========  ===============  ==============  =========  =========================  ========================
+=======  =========  ===============  ================  =========  =========================  ========================
+Corner   Step (uA)  Full scale (uA)  Half unit (step)  Leak (nA)  Loss, d_p 0.1 V lower (%)  d_p / d_n at word 0 (fF)
+=======  =========  ===============  ================  =========  =========================  ========================
+tt       0.745      46.88            0.476             0.021      1.18                       10.9 / 93.0
+ss_cold  0.753      47.41            0.485             0.017      2.08                       11.1 / 96.2
+ss_hot   0.706      44.44            0.473             0.045      1.41                       11.3 / 96.8
+ff_cold  0.795      50.03            0.484             0.020      1.16                       10.4 / 88.9
+ff_hot   0.739      46.53            0.473             0.048      0.84                       10.5 / 89.4
+=======  =========  ===============  ================  =========  =========================  ========================
 
 The step stays within 0.706 to 0.795 uA over the corners, against 0.675 to
-0.825 uA. The DNL at the major carry, word 32 against 31, has a sigma of
-0.095 step over 20 samples at tt, against 0.15. The units and the dummies
-load vbn with about 9 pF in each DAC.
+0.825 uA, and the half unit within 0.473 to 0.485 of a step, against 0.45
+to 0.55. The DNL at the major carry, word 32 against 31, has a sigma of
+0.124 step over 20 samples at tt, against 0.15. The units and the dummies
+load vbn with 7.8 to 8.1 pF in each DAC.
+
+A word change moves no charge on vbn through the units' drains, but the
+gate tracks still couple a little to vbn. The carry bench of the pair steps
+both channels' words from 31 to 32 units and back, with I and Q of opposite
+sign, and reads each output at the strobe, 125 ns after the change, against
+its settled value. The table gives the error in steps from `signoff run
+signoff/bodpga_iq.toml`, every leaf extracted.
+
+=======  ==========================  ====================
+Corner   Error at the strobe (step)  Limit (step)
+=======  ==========================  ====================
+ss_hot   -0.081 to -0.039            within 0.1
+ss_cold  -0.076 to +0.005            within 0.1
+=======  ==========================  ====================
 
 9.5 Comparator
 ~~~~~~~~~~~~~~
@@ -633,15 +668,17 @@ Corner   Offset sigma (mV)  Decision time (ns)  Added to outp, sense low (fF)
 =======  =================  ==================  =============================
 tt       0.616              2.21                3.20
 ss_cold  0.584              5.30                3.36
-ss_hot   not run            3.65                3.43
-ff_cold  not run            1.41                2.97
+ss_hot   0.629              3.65                3.43
+ff_cold  0.620              1.41                2.97
 ff_hot   not run            1.53                3.01
 =======  =================  ==================  =============================
 
 The offset is the sigma of 20 samples, each found by a bisection of short
-transients, latch included. The decision time runs from strobe rising at
-the pin to the output at vdd/2 with 1 mV either side of the sample's
-offset. With sense low each output sees only the open gates' junctions and
+transients, latch included, at the four corners of the trim search. The
+decision time runs from strobe rising at the pin to the output at vdd/2
+with 1 mV either side of the sample's offset. Its row is at most 10 ns,
+the arrival that the controller's constraints take for cmp_i and cmp_q.
+With sense low each output sees only the open gates' junctions and
 overlaps.
 
 9.6 Residual offset
@@ -657,49 +694,45 @@ each corner, every code and channel, all seven leaves extracted. These runs
 are noiseless. The comparator column is the sigma of both channels'
 comparators as the trim search measured them.
 
-=======  ===================  ====================  ===================  ====================  =====================
-Corner   Worst residual (mV)  Where                 Residual sigma (mV)  Largest word (units)  Comparator sigma (mV)
-=======  ===================  ====================  ===================  ====================  =====================
-tt       -2.91                Q, code 7, sample 1   1.06                 23                    0.684
-ss_cold  -2.95                Q, code 7, sample 19  1.03                 25                    0.680
-ss_hot   -2.90                Q, code 2, sample 19  1.04                 23                    0.688
-ff_cold  -3.43                Q, code 3, sample 19  0.92                 24                    0.702
-=======  ===================  ====================  ===================  ====================  =====================
+{{SWEEP_TABLE}}
 
-The trim range row takes the untrimmed current at the 20 dB code over the
-full scale left after the stage ahead's 3 mV. A sigma of that share of at
-most 0.25 puts the projected 4-sigma word inside full scale. The table
-gives the sigma of the same run and four times it, the share of that room
-which 4 sigma takes.
+The trim range row takes the untrimmed offset at the 20 dB code, in DAC
+units, over the full scale left after the stage ahead's 3 mV. A sigma of
+that share of at most 0.25 puts the projected 4-sigma word inside full
+scale. CI judges it on 20 samples of the offset bench in `signoff run
+signoff/bodpga.toml`, each from two operating points, and `make trim`
+gives the same share from the trim search. The table gives both, with
+four times the larger, the share of that room which 4 sigma takes.
 
-=======  ==============  ==============  =================
-Corner   Share sigma, I  Share sigma, Q  Four sigma, I / Q
-=======  ==============  ==============  =================
-tt       0.191           0.176           0.77 / 0.71
-ss_cold  0.202           0.185           0.81 / 0.74
-ss_hot   0.182           0.165           0.73 / 0.66
-ff_cold  0.209           0.195           0.83 / 0.78
-=======  ==============  ==============  =================
+{{RANGE_TABLE}}
 
-The model adds the term that transient runs leave out. It takes the DAC
+The model adds the term that the noiseless runs leave out. It takes the DAC
 step and the comparator's offset without mismatch from block benches at the
 same corner, and the output noise from .noise. Its residual is a linear sum
 of half a step, the comparator's offset with 3 sigma at its row's limit of
 1 mV, 3 sigma of the DAC's carry at its row's limit of 0.15 step, and 3
-sigma of the output noise at the decisions, with the majority of three
-taken as an average. The table gives the terms in mV at the output for the
-worst code, from `signoff run signoff/bodpga.toml`. The noise term is an
-estimate.
+sigma of the output noise at the decisions. A majority of three narrows a
+Gaussian decision's spread by about 1.5, and flicker noise is the same in
+votes 125 ns apart, so the noise term takes the white part over 1.5 and the
+flicker part whole. The table gives the terms in mV at the output for the
+worst code, from `signoff run signoff/bodpga.toml`, beside the worst
+residual of the calibrating run of the pair at the same corner from
+`signoff run signoff/bodpga_iq.toml`, all leaves extracted and without
+mismatch or noise. The noise term is an estimate.
 
-=======  =========  ==========  =========  =====  ====  ==============
-Corner   Half step  Comparator  DAC carry  Noise  Sum   Step at code 7
-=======  =========  ==========  =========  =====  ====  ==============
-tt       1.80       3.12        1.62       2.16   8.70  3.60
-ss_cold  1.99       3.17        1.79       2.08   9.04  3.98
-ss_hot   1.92       3.06        1.72       2.24   8.94  3.83
-ff_cold  1.64       3.17        1.48       2.07   8.36  3.28
-ff_hot   1.59       3.13        1.44       2.22   8.38  3.19
-=======  =========  ==========  =========  =====  ====  ==============
+=======  =========  ==========  =========  =====  ====  ==============  ===========================
+Corner   Half step  Comparator  DAC carry  Noise  Sum   Step at code 7  Residual of function_iq
+=======  =========  ==========  =========  =====  ====  ==============  ===========================
+tt       1.80       3.12        1.62       2.75   9.29  3.60            -1.01
+ss_cold  1.99       3.17        1.79       2.75   9.71  3.98            -1.64
+ss_hot   1.92       3.06        1.72       2.86   9.56  3.83            -1.21
+ff_cold  1.64       3.17        1.48       2.60   8.89  3.28            +1.59
+ff_hot   1.59       3.13        1.44       2.74   8.90  3.19            -1.19
+=======  =========  ==========  =========  =====  ====  ==============  ===========================
+
+The sum stays under 10 mV at every corner, with 0.29 mV to spare at
+ss_cold. The output noise at the decisions is 1.01 to 1.16 mV rms white and
+0.49 to 0.62 mV of flicker over the corners.
 
 The plot shows every residual of the trim search over the samples. It is
 drawn by `make offset-plot` (scripts/offset_plot.py) from the same run.
@@ -709,57 +742,111 @@ drawn by `make offset-plot` (scripts/offset_plot.py) from the same run.
 9.7 Calibration in the pair
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The function run powers up the pair with the controller running in Icarus
-through d_cosim, +8 mV at I's input and -5 mV at Q's through the bench's
-sources. After calibration a 2 MHz tone runs at codes 0 and 7. The run
-prints each channel's gain error, residual offset and words, and the trim
-search on the same case gives the words to compare. The table gives
-`make trim` at every corner, all seven leaves extracted.
+The function run ramps the supply over 1 us, releases reset at 2 us and
+raises cal at 11 us, the start-up limit, with +8 mV at I's input and -5 mV
+at Q's through the bench's sources and the controller running in Icarus
+through d_cosim at 32 MHz. After calibration a 2 MHz tone runs at codes 0
+and 7. The run prints each channel's gain error, residual offset and
+words, and the trim search on the same case gives the words to compare and
+the step of each code. The table gives `signoff run signoff/bodpga_iq.toml`
+at every corner, all seven leaves extracted.
 
-=======  ======================  =======================  ======================  ======================  ==========================  ================
-Corner   Gain error, worst (dB)  Offset left, worst (mV)  Words at code 0, I / Q  Words at code 7, I / Q  Against the search (steps)  Calibration (us)
-=======  ======================  =======================  ======================  ======================  ==========================  ================
-tt       -0.133                  -0.99                    +7 / -4                 +23 / -14               0                           33.78
-ss_cold  -0.101                  -1.67                    +7 / -4                 +21 / -13               0                           33.78
-ss_hot   -0.363                  -1.26                    +7 / -4                 +21 / -13               0                           33.78
-ff_cold  +0.253                  +1.58                    +8 / -5                 +25 / -16               1                           33.78
-ff_hot   -0.136                  -1.22                    +8 / -5                 +26 / -16               0                           33.78
-=======  ======================  =======================  ======================  ======================  ==========================  ================
+=======  ================  ==============  ============  ====================  ================  =========
+Corner   Gain error (dB)   Residual (mV)   Worst (step)  Words I0, Q0, I7, Q7  Calibration (us)  Reversals
+=======  ================  ==============  ============  ====================  ================  =========
+tt       -0.132 to +0.083  -1.01 to +0.30  -0.51         7, -4, 23, -14        16.95             22
+ss_cold  -0.100 to -0.008  -1.64 to +0.53  -0.53         7, -4, 21, -13        16.95             21
+ss_hot   -0.361 to -0.198  -1.21 to +0.29  -0.44         7, -4, 21, -13        16.95             12
+ff_cold  -0.119 to +0.253  -0.01 to +1.59  +0.49         8, -5, 25 (26), -16   16.95             12
+ff_hot   -0.135 to +0.083  -1.19 to +0.19  -0.38         8, -5, 26, -16        16.95             16
+=======  ================  ==============  ============  ====================  ================  =========
 
-Every row holds at every corner. The words agree with the trim search's in
-every case but I at code 7 at ff_cold, where they differ by one step. The
-function rows of the pair at tt in section 8.3 come from the same bench in
-CI.
+A word in brackets is the trim search's, where the two differ. Every run
+took 543 clocks from cal to ready, and its replay matched the run's pins at
+all 1155 clocks.
+
+The recalibration run starts from the settled pair with the same input
+offsets, every word at zero after reset. It raises recal at code 7, steps
+gain to code 0 and raises recal again, so each request searches one code
+from zero. The table gives the same run.
+
+=======  =========  ==============  ============  ====================  =========
+Corner   Time (us)  Residual (mV)   Worst (step)  Words I7, Q7, I0, Q0  Reversals
+=======  =========  ==============  ============  ====================  =========
+tt       1.955      -1.06 to +0.33  -0.52         23, -14, 7, -4        5
+ss_cold  1.955      -1.55 to +0.48  -0.51         21, -13, 7, -4        6
+ss_hot   1.955      -1.13 to +0.23  -0.42         21, -13, 7, -4        1
+ff_cold  1.955      -0.02 to +1.69  +0.52         25 (26), -16, 8, -5   4
+ff_hot   1.955      -1.11 to +0.22  -0.35         26, -16, 8, -5        4
+=======  =========  ==============  ============  ====================  =========
+
+Each request took 63 clocks from recal to ready, and each replay matched
+its run at all 192 clocks.
+
+Each co-simulated run also counts the time reversals that the Icarus shim
+reports when ngspice rejects a step after a digital event, and replays the
+controller in Icarus alone on the decisions read from the run. A replay
+that differs from the run's pins at any clock fails the run.
+
+The start-up row runs from the end of a 1 us supply ramp until vbn and
+vref stay within 1 mV and each output's common mode within 2 mV of its
+final value. The table gives the same run.
+
+=======  ========  =========  ==================  ==================  ============
+Corner   vbn (us)  vref (us)  Common mode I (us)  Common mode Q (us)  Settled (us)
+=======  ========  =========  ==================  ==================  ============
+tt       1.066     0.392      0.984               0.984               1.066
+ss_cold  1.055     0.567      0.985               0.985               1.055
+ss_hot   1.241     0.428      1.156               1.156               1.241
+ff_cold  0.908     0.419      0.832               0.832               0.908
+ff_hot   1.069     0.390      0.957               0.957               1.069
+=======  ========  =========  ==================  ==================  ============
+
+The trim search with mismatch runs in CI on 4 samples at ss_hot and
+ff_cold, every code and channel, and over 20 samples at four corners in
+`make trim` (section 9.6). On the 4 samples the worst residual is
+-2.90 mV at ss_hot, sample 4, and -2.59 mV at ff_cold, sample 4,
+against 10 mV.
 
 The controller's planted fault samples each decision on the edge that
-raises strobe instead of the one that ends it. In the same run of `make
-trim` the function_iq_offset_tt row caught it, with 81.7 mV of offset left
-at tt and three of the four values outside 10 mV.
+raises strobe instead of the one that ends it. In the same run the
+recal_steps_tt row caught it, with residuals from -14.3 to +27.4 steps at
+tt against 0.6.
 
 9.8 Logic
 ~~~~~~~~~
 
 The controller has a self-checking bench around a behavioural model of the
 channels, with a seeded offset per code and channel and a comparator with
-offset and noise, and a reset test in Icarus that fails on any unknown
-output. flow/run.sh runs the kit's stock OpenROAD flow for sky130hd at
-16 MHz with a 5% derate. The table gives `signoff run
-signoff/bodpga_dcoc.toml`.
+offset and noise of 0.3 step, and a reset test in Icarus that fails on any
+unknown output. The bench skews the bits of gain and lets the first
+flip-flop resolve either way on a change near an edge, changes cal and
+recal at random phases, releases reset near an edge and raises cal again
+after ready. flow/run.sh runs the kit's stock OpenROAD flow for sky130hd at
+32 MHz with a 5% derate, with cal, recal and gain constrained as
+asynchronous into their synchronisers and cmp_i and cmp_q arriving 10 ns
+after the clock, the comparator's decision time. The table gives `signoff
+run signoff/bodpga_dcoc.toml`.
 
-=========================================  =================  ==========
-Row                                        Limit              Figure
-=========================================  =================  ==========
-Failed checks, 29 calibrations, 522 cases  0                  0
-Clocks from cal to ready                   at most 800        540
-Unknown outputs from reset                 0                  0
-Setup slack, ss 100 C 1.60 V               at least 0         44.592 ns
-Hold slack, ss 100 C 1.60 V                at least 0         1.088 ns
-Setup slack, ff -40 C 1.95 V               at least 0         48.113 ns
-Hold slack, ff -40 C 1.95 V                at least 0         0.184 ns
-Routing violations                         0                  0
-DRC violations of the final GDS            0                  0
-Standard cell area, taps included          at most 20000 um2  9654.3 um2
-=========================================  =================  ==========
+==============================================================  ==============  ============
+Row                                                             Limit           Figure
+==============================================================  ==============  ============
+Failed checks of the bench, 21 calibrations, 50 recalibrations  0               0
+Clocks from cal rising to ready, nine codes                     at most 640     543
+Clocks from recal rising to ready, one code                     at most 64      63
+Clocks from gain's last bit to the code and word on the pins    at most 5       5
+Unknown outputs of the reset test                               0               0
+Setup slack, ss 100 C 1.60 V (ns)                               at least 0      4.847
+Hold slack, ss 100 C 1.60 V (ns)                                at least 0      1.116
+Setup slack, ff -40 C 1.95 V (ns)                               at least 0      4.851
+Hold slack, ff -40 C 1.95 V (ns)                                at least 0      0.193
+Router's violations after its last pass                         0               0
+KLayout DRC of the final GDS                                    0               0
+Standard cell area, taps included (um2)                         at most 20000   12762
+==============================================================  ==============  ============
+
+The bench ran 3175 gain changes with skewed bits. In the same run the
+logic_failures row caught dcoc_round_wrap.patch with 1925 failed checks.
 
 10 Reproducing the tables
 -------------------------
@@ -777,8 +864,9 @@ section 8.3                         `signoff run signoff/bodpga_iq.toml`
 section 8.4                         `signoff run signoff/bodpga_iq.toml`, then `make irr-plot`
 section 9.4                         `signoff run signoff/bodpga_dac.toml`
 section 9.5                         `signoff run signoff/bodpga_cmp.toml`
-sections 9.6 and 9.7                `make trim`, then `make offset-plot`
+section 9.6, search over samples    `make trim`, then `make offset-plot`
 section 9.6, model terms            `signoff run signoff/bodpga.toml`
+section 9.7                         `signoff run signoff/bodpga_iq.toml`
 section 9.8                         `signoff run signoff/bodpga_dcoc.toml`
 ==================================  =============================================================
 

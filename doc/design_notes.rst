@@ -621,3 +621,44 @@ rounding's half step; the trim search on its operating points left the same
 -0.98 mV (-0.68 step) for sample 1, I. The rows in steps are judged on
 the nominal pair at each corner, where the comparator has no offset. With
 mismatch the residual at code 0 is judged in mV, and it stays within 2 mV.
+
+6.6 Processor time of the benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The second cut of the DAC adds about 200 devices to each channel, and the
+first run of the core's configuration with it took 102 minutes of
+processor time, about twice the time before, most of it in the function
+and HD3 benches. Those benches solved with ngspice's default sparse
+solver and stepped 1 ns. With KLU and a 5 ns step, 100 points a period of
+the tone, the function bench at ss_cold took 81 s of processor time
+against 379 s and moved the gain by under 0.0001 dB. The HD3 bench with
+KLU and a 2.5 ns step took 128 s against 218 s and moved HD3 by under
+0.01 dB. The image rejection bench, one operating point and three AC
+points on the pair, took 92 s against 176 s for 21 samples at tt with the
+same figures. The benches of the core and the pair under benches/ now
+solve with KLU, except the noise bench, where KLU breaks .noise.
+
+An ngspice run of the extracted pair holds about 840 MB. With two
+configurations and a few single benches running beside each other the
+machine ran out of memory and the kernel killed runs, which signoff
+reported as runs that gave no value. CI runs the configurations one after
+another.
+
+The run of .ci/run on a clean clone took 39.8 minutes of wall time and 231
+minutes of processor time on 8 cores. The pair's configuration took 158 of
+them, about 72 in the five calibrating runs, and its calibrating run at
+ss_cold alone took 15.6 minutes, so it sets the wall time of that
+configuration. Both figures are above their aims of 30 and about 200
+minutes and stay open in signoff/pending.
+
+6.7 Locked limits of the pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pair's locked limits were first only copied into signoff/, to be
+included once the pair is drawn as one macro. The first CI run then failed
+at the pair's configuration, because the lock check requires a
+configuration to include the locked limits of its own name, and signoff
+refuses a pending row on the lock. The configuration now includes them. It
+takes their corners and the two rows of the calibrated function, and
+becomes kind analog with the seven drawn leaves as its cells, each passing
+DRC and LVS there, until the macro replaces them.
