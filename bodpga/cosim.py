@@ -9,7 +9,7 @@ import subprocess
 
 import numpy as np
 
-from bodpga.model_bench import ROOT, BenchError, assemble
+from bodpga.model_bench import ROOT, BenchError, assemble, ngspice
 from bodpga.waveform import read_table
 
 COSIM          = "build/dcoc_cosim.vvp"
@@ -100,22 +100,7 @@ def simulate(deck, header, netlist, folder, name, record, code=7):
     with open(os.path.join(run_folder, "run.sp"), "w") as handle:
         handle.write(deck_text(deck, header, netlist, code))
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    log_path    = os.path.join(run_folder, "run.log")
-    with open(log_path, "w") as log:
-        try:
-            result = subprocess.run(["ngspice", "-b", "run.sp"],
-                                    cwd=run_folder, stdout=log,
-                                    stderr=subprocess.STDOUT,
-                                    env=environment, timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{name}: ngspice ran past {TIMEOUT_S} s") \
-                from None
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}, "
-                         f"see {log_path}")
-    with open(log_path) as log:
-        reversals = scan_log(log.read(), log_path)
+    reversals = scan_log(ngspice(run_folder, name, TIMEOUT_S), run_folder)
     table = read_table(os.path.join(run_folder, record))
     table.require_scale("time")
     return table, reversals

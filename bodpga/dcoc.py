@@ -6,11 +6,10 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 
 from bodpga import model
-from bodpga.model_bench import BenchError, assemble
+from bodpga.model_bench import BenchError, assemble, ngspice
 
 DECK          = "benches/dcoc.sp"
 TIMEOUT_S     = 1800         # one search, far above the minute it takes
@@ -251,25 +250,10 @@ def run(header, netlist, folder, offset_i=0.0, offset_q=0.0, name="dcoc",
     with open(os.path.join(run_folder, "run.sp"), "w") as handle:
         handle.write(deck_text(header, netlist, offset_i, offset_q, codes))
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    log_path    = os.path.join(run_folder, "run.log")
-    with open(log_path, "w") as log:
-        try:
-            result = subprocess.run(["ngspice", "-b", "run.sp"],
-                                    cwd=run_folder, stdout=log,
-                                    stderr=subprocess.STDOUT,
-                                    env=environment, timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{name}: ngspice ran past {TIMEOUT_S} s") \
-                from None
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}, "
-                         f"see {log_path}")
-    with open(log_path) as log:
-        text = log.read()
+    text = ngspice(run_folder, name, TIMEOUT_S)
     for line in text.splitlines():
         if FAILURE.search(line):
-            raise BenchError(f"{name}: {line.strip()} ({log_path})")
+            raise BenchError(f"{name}: {line.strip()} ({run_folder})")
     return parse(text, codes)
 
 

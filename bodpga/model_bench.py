@@ -87,6 +87,28 @@ def assemble(deck, header, netlist, code, params=""):
                      + body) + "\n"
 
 
+def ngspice(run_folder, name, timeout):
+    """Text of a batch run of run.sp, its output before its messages."""
+    # Output and messages go to two files, because ngspice buffers its
+    # output and not its messages, and a message can split a line of output.
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    log_path    = os.path.join(run_folder, "run.log")
+    err_path    = os.path.join(run_folder, "run.err")
+    with open(log_path, "w") as log, open(err_path, "w") as err:
+        try:
+            result = subprocess.run(["ngspice", "-b", "run.sp"],
+                                    cwd=run_folder, stdout=log, stderr=err,
+                                    env=environment, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{name}: ngspice ran past {timeout} s") \
+                from None
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}, "
+                         f"see {log_path} and {err_path}")
+    with open(log_path) as log, open(err_path) as err:
+        return log.read() + "\n" + err.read()
+
+
 def simulate(name, deck, code, header, netlist, folder):
     params = PARAMS.get(name, "")
     run_folder = os.path.join(folder, name)
@@ -94,24 +116,9 @@ def simulate(name, deck, code, header, netlist, folder):
     with open(os.path.join(run_folder, "run.sp"), "w") as handle:
         handle.write(assemble(deck, header, netlist, code, params))
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    log_path    = os.path.join(run_folder, "run.log")
-    with open(log_path, "w") as log:
-        try:
-            result = subprocess.run(["ngspice", "-b", "run.sp"],
-                                    cwd=run_folder, stdout=log,
-                                    stderr=subprocess.STDOUT,
-                                    env=environment, timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{name}: ngspice ran past {TIMEOUT_S} s") \
-                from None
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}, "
-                         f"see {log_path}")
-    with open(log_path) as log:
-        for line in log:
-            if FAILURE.search(line):
-                raise BenchError(f"{name}: {line.strip()} ({log_path})")
+    for line in ngspice(run_folder, name, TIMEOUT_S).splitlines():
+        if FAILURE.search(line):
+            raise BenchError(f"{name}: {line.strip()} ({run_folder})")
     return run_folder
 
 

@@ -662,3 +662,14 @@ refuses a pending row on the lock. The configuration now includes them. It
 takes their corners and the two rows of the calibrated function, and
 becomes kind analog with the seven drawn leaves as its cells, each passing
 DRC and LVS there, until the macro replaces them.
+
+6.8 Messages inside records
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first run of `make trim` lost 3 of its 80 searches. ngspice buffers its
+output and writes its messages at once, and the runners sent both into one
+log, so a note of gmin stepping landed inside a record when the output
+buffer was flushed in mid-line. The parser then refused the record, or
+missed it and reported no word for the code. A run now writes its output to
+run.log and its messages to run.err, and the records are read from the
+output alone. No figure of the runs that completed is changed by it.
