@@ -511,8 +511,8 @@ The plot shows every sample. It is drawn by `make irr-plot`
 ~~~~~~~~~~~~~~~
 
 Untrimmed, the input-referred offset of one channel has a sigma of
-3.66 mV at tt (section 4, 20 samples, extracted), so at 4 sigma its output
-at the 20 dB code would be 146 mV off, too much for a DC-coupled ADC. At power-up the
+3.68 mV at tt (section 4, 20 samples, extracted), so at 4 sigma its output
+at the 20 dB code would be 147 mV off, too much for a DC-coupled ADC. At power-up the
 controller rtl/bodpga_dcoc.sv calibrates every code of both channels
 through the comparator on each channel's outputs and the trim DAC in each
 channel's output branch. It keeps one word per code and channel, and after

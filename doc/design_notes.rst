@@ -644,12 +644,14 @@ machine ran out of memory and the kernel killed runs, which signoff
 reported as runs that gave no value. CI runs the configurations one after
 another.
 
-The run of .ci/run on a clean clone took 39.8 minutes of wall time and 231
-minutes of processor time on 8 cores. The pair's configuration took 158 of
-them, about 72 in the five calibrating runs, and its calibrating run at
-ss_cold alone took 15.6 minutes, so it sets the wall time of that
-configuration. Both figures are above their aims of 30 and about 200
-minutes and stay open in signoff/pending.
+The last run of .ci/run on a clean clone took 45.9 minutes of wall time
+and 272 minutes of processor time on 8 cores, and the run before it 39.8
+and 231 minutes with the same figures, so the times vary by about a sixth
+between runs on this machine. In the last run the pair's configuration took
+195 minutes of processor time, about 94 in the five calibrating runs, and
+its calibrating run at ss_cold alone took 20.5 minutes, so it sets the wall
+time of that configuration. Both figures are above their aims of 30 and
+about 200 minutes and stay open in signoff/pending.
 
 6.7 Locked limits of the pair
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -666,10 +668,11 @@ DRC and LVS there, until the macro replaces them.
 6.8 Messages inside records
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first run of `make trim` lost 3 of its 80 searches. ngspice buffers its
-output and writes its messages at once, and the runners sent both into one
-log, so a note of gmin stepping landed inside a record when the output
-buffer was flushed in mid-line. The parser then refused the record, or
-missed it and reported no word for the code. A run now writes its output to
-run.log and its messages to run.err, and the records are read from the
-output alone. No figure of the runs that completed is changed by it.
+The first run of `make trim` lost 3 of the first 77 searches that ended.
+ngspice buffers its output and writes its messages at once, and the
+runners sent both into one log, so a note of gmin stepping landed inside a
+record when the output buffer was flushed in mid-line. The parser then
+refused the record, or missed it and reported no word for the code. A run
+now writes its output to run.log and its messages to run.err, and the
+records are read from the output alone. The next run of .ci/run gave the
+same figures as the one before the change, row by row.

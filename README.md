@@ -296,27 +296,30 @@ the run of .ci/run on a clean clone with an empty HOME, on this machine of
 
 | Configuration | Wall time (min) | Processor time (min) |
 |---|---|---|
-| signoff/bodpga.toml | 5.7 | 32.5 |
+| signoff/bodpga.toml | 6.2 | 36.8 |
 | signoff/bodpga_bias.toml | 0.3 | 1.6 |
 | signoff/bodpga_cmfb.toml | 0.4 | 2.8 |
-| signoff/bodpga_cmp.toml | 3.4 | 25.8 |
-| signoff/bodpga_dac.toml | 0.3 | 2.0 |
-| signoff/bodpga_dcoc.toml | 3.9 | 5.7 |
+| signoff/bodpga_cmp.toml | 3.4 | 25.9 |
+| signoff/bodpga_dac.toml | 0.3 | 1.7 |
+| signoff/bodpga_dcoc.toml | 4.0 | 5.8 |
 | signoff/bodpga_input.toml | 0.1 | 0.8 |
-| signoff/bodpga_iq.toml | 25.0 | 158.0 |
-| signoff/bodpga_matrix.toml | 0.1 | 0.9 |
+| signoff/bodpga_iq.toml | 30.6 | 195.1 |
+| signoff/bodpga_matrix.toml | 0.1 | 0.8 |
 | signoff/bodpga_output.toml | 0.2 | 1.0 |
-| make test, pytest and layout included | 39.7 | 231.2 |
+| make test, pytest and layout included | 45.8 | 272.4 |
 
 Every configuration ended in SIGNOFF PASS and every planted fault was
-caught. .ci/run took 39.8 minutes of wall time in all, against its aim of
-30 minutes, and make test 231 minutes of processor time, against the aim of
-about 200 for a machine with fewer cores. The pair's configuration takes
-two thirds of it. Within it the calibrating run at five corners takes
-about 72 minutes of processor time, the recalibration 23, the trim search
-on its 8 samples 27 and the image rejection on its 360 runs 25, and the
-calibrating run at ss_cold alone takes 15.6 minutes of wall time. Both times stay open in
-signoff/pending.
+caught. .ci/run took 45.9 minutes of wall time in all, against its aim of
+30 minutes, and make test 272 minutes of processor time, against the aim of
+about 200 for a machine with fewer cores. The run before it, on the same
+benches before the runners split ngspice's output from its messages, gave
+the same figures in 39.8 and 231 minutes, so the times on this machine vary
+by about a sixth between runs. The pair's configuration takes 70% of the
+processor time. Within it the calibrating run at five corners takes about
+94 minutes of processor time, the recalibration 29, the trim search on its
+8 samples 31 and the image rejection on its 360 runs 29, and the
+calibrating run at ss_cold alone takes 20.5 minutes of wall time. Both
+times stay open in signoff/pending.
 
 ## 3 Layout
 
