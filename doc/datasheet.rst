@@ -694,7 +694,20 @@ each corner, every code and channel, all seven leaves extracted. These runs
 are noiseless. The comparator column is the sigma of both channels'
 comparators as the trim search measured them.
 
-{{SWEEP_TABLE}}
+=======  ===================  ====================  ===================  ====================  =====================
+Corner   Worst residual (mV)  Where                 Residual sigma (mV)  Largest word (units)  Comparator sigma (mV)
+=======  ===================  ====================  ===================  ====================  =====================
+tt       -2.78                Q, code 7, sample 11  0.97                 20                    0.675
+ss_cold  -3.54                Q, code 7, sample 11  1.04                 21                    0.650
+ss_hot   -2.90                Q, code 2, sample 4   1.00                 19                    0.676
+ff_cold  -2.59                Q, code 2, sample 4   0.90                 22                    0.675
+=======  ===================  ====================  ===================  ====================  =====================
+
+The run took 57.0 minutes of wall time and 408 minutes of processor time
+on 8 cores, its six calibrating runs on 3 samples at tt and ss_hot
+included. Those runs gave gain errors within -0.454 dB, residuals within
+-1.41 to +2.73 mV and words within one step of the search, and each replay
+matched its run at all 1155 clocks.
 
 The trim range row takes the untrimmed offset at the 20 dB code, in DAC
 units, over the full scale left after the stage ahead's 3 mV. A sigma of
@@ -704,7 +717,14 @@ signoff/bodpga.toml`, each from two operating points, and `make trim`
 gives the same share from the trim search. The table gives both, with
 four times the larger, the share of that room which 4 sigma takes.
 
-{{RANGE_TABLE}}
+=======  ====================  ===================  ===================  ==========
+Corner   Offset bench, CI      Trim search, I       Trim search, Q       Four sigma
+=======  ====================  ===================  ===================  ==========
+tt       0.192                 0.192                0.152                0.77
+ss_cold  0.204                 0.202                0.158                0.82
+ss_hot   0.184                 0.182                0.143                0.74
+ff_cold  0.210                 0.209                0.167                0.84
+=======  ====================  ===================  ===================  ==========
 
 The model adds the term that the noiseless runs leave out. It takes the DAC
 step and the comparator's offset without mismatch from block benches at the

@@ -236,7 +236,17 @@ ff_cold and the calibrating run on 3 samples at tt and ss_hot
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-{{SWEEP_ROWS}}
+| Trim search residual, every code and channel | within 10 mV | -3.54 mV | ss_cold, Q, code 7, sample 11 | met |
+| Trim range of I, share sigma | at most 0.25 | 0.209 | ff_cold, 20 samples | met |
+| Trim range of Q, share sigma | at most 0.25 | 0.167 | ff_cold, 20 samples | met |
+| Calibrated function, 3 samples | within 1 dB | -0.454 dB | ss_hot, sample 2 | met |
+| Residual after calibration, 3 samples | within 10 mV | +2.73 mV | ss_hot, sample 3 | met |
+| Words against the trim search, 3 samples | at most 1 step | 1 step | sample 2 at tt and ss_hot | met |
+
+That run ended in SIGNOFF PASS after 57.0 minutes of wall time and 408
+minutes of processor time on 8 cores. Its six calibrating runs counted 15
+to 50 time reversals each, and every replay matched its run at all 1155
+clocks.
 
 ### 2.4 Drawn blocks
 
@@ -368,7 +378,7 @@ and prints the worst sample of each code. `make sensitivity` runs the pair's
 gain difference with mismatch in one group of devices at a time
 (sweeps/sensitivity.toml, outside CI). `make trim` runs the trim search
 and the calibrating function run at their corners and samples
-(sweeps/trim.toml, outside CI, {{TRIM_TIME}}), and `make offset-plot` then
+(sweeps/trim.toml, outside CI, 57 minutes on 8 cores, 408 minutes of processor time), and `make offset-plot` then
 draws the residual offsets over the samples.
 `make cosim` compiles the controller for ngspice's d_cosim, which the pair's
 function bench needs, `make logic` runs the controller's bench and reset
