@@ -121,7 +121,8 @@ Code  Nominal (dB)  degen  load3..load0  Gain at tt (dB)  Model at tt (dB)  Wors
 ====  ============  =====  ============  ===============  ================  ================  =======
 
 Code -1 lies below the specified range. It is judged by stretch rows of the
-project's own, and its HD3 misses -40 dBc at ss_cold (section 4).
+project's own, and its HD3 misses -40 dBc at both slow corners, with
+-37.2 dBc at ss_cold and -38.9 dBc at ss_hot (section 4).
 
 4 Electrical characteristics
 ----------------------------
@@ -170,9 +171,10 @@ Untrimmed offset at the 20 dB code as a share of the full scale left after 3 mV 
 Every binding row is met. The first function row runs at tt alone and the
 second at every corner, both from power-up over 20 us with the blocks as
 transistors. The mismatch rows use fixed seeds, 8 samples for the gain and
-20 for the offset. The last stretch row is missed at ss_cold, where code -1
-takes the largest input of any code. The start-up row is set by the bias,
-since the DAC's unit gates load vbn with about 9 pF.
+20 for the offset. The last stretch row is missed at both slow corners,
+with -37.19 dBc at ss_cold and -38.87 dBc at ss_hot, since code -1 takes
+the largest input of any code. The start-up row is set by the bias, since
+the DAC's unit gates load vbn with about 9 pF.
 
 5 Typical curves
 ----------------
@@ -536,9 +538,10 @@ comparator's own offset add terms that depend on the load word.
 9.2 Controller pins
 ~~~~~~~~~~~~~~~~~~~
 
-The controller is synthesisable SystemVerilog. Every output is a flip-flop,
-and in the pair every digital signal reaches the analog through a kit
-inverter. The table lists its pins.
+The controller is synthesisable SystemVerilog. Every output is a flip-flop
+and has the polarity of the pair's pin that it drives. The co-simulation
+benches feed each output complemented to a kit inverter, which restores that
+polarity. The table lists its pins.
 
 ======  =========  =====  ===================================================
 Pin     Direction  Width  Function
@@ -557,7 +560,8 @@ dac_q   output     7      Q trim word, sign then magnitude
 half    output     1      half unit of both DACs, rounding decision
 sense   output     1      closes the comparator gates
 strobe  output     1      comparator clock
-ready   output     1      high when no calibration runs
+ready   output     1      low from reset until the first calibration or
+                          recalibration ends, then high while none runs
 ======  =========  =====  ===================================================
 
 The decode of gain into degen and load is that of section 3, and codes 9
